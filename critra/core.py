@@ -1,0 +1,141 @@
+"""The LNA's core cell: the input pair and its two cross-coupled replica capacitors in one ptap ring."""
+
+import dataclasses
+
+import klayout.db as db
+
+from . import draw, sizes, tech
+from .capreplica import CapReplica
+from .diffpair import STUB, TRACK, TRACK_SPACE, DiffPair, Row, Stub, check_pattern, drain_via, pin, stub_to_track, tie_dummies
+from .guardring import GuardRing
+from .mosfet import Mosfet
+from .primitive import ParameterError, Primitive, Terminal
+
+CLEAR = 1.0  # um kept between a replica stub and any pair stub on the same metal
+
+
+@dataclasses.dataclass(frozen=True)
+class LnaCore(Primitive):
+    m1: Mosfet = Mosfet(w=2.8, l=0.13, nf=32)
+    cn_fingers: int = 16
+    pattern: str = "ABBA"
+    dummies: int = 2
+    label: str = "lna_core"
+
+    ports = ("ga", "gb", "da", "db", "sa", "sb", "VSS")
+
+    @classmethod
+    def from_sizes(cls, path=None) -> "LnaCore":
+        table = sizes.load(path)
+        core = table.get("core", {})
+        return cls(m1=sizes.device("M1", path), cn_fingers=int(table["CN"]["fingers"]),
+                   pattern=str(core.get("pattern", "ABBA")), dummies=int(core.get("dummies", 2)))
+
+    @property
+    def name(self) -> str:
+        return self.label
+
+    def check(self) -> None:
+        self.pair.check()
+        check_pattern(self.pattern, self.cn_fingers, "cn_fingers")
+        self.replica_unit.check()
+
+    @property
+    def pair(self) -> DiffPair:
+        m1 = self.m1
+        return DiffPair(device=m1.device, w=m1.w, l=m1.l, nf=m1.nf, pattern=self.pattern, dummies=self.dummies, ring="")
+
+    @property
+    def replica_unit(self) -> Mosfet:
+        per_unit = self.cn_fingers // max(1, self.pattern.count("A"))
+        return Mosfet(device=self.m1.device, w=self.m1.w, l=self.m1.l, nf=max(1, per_unit), joined=True)
+
+    @property
+    def replica_dummy(self) -> Mosfet | None:
+        if not self.dummies:
+            return None
+        return Mosfet(device=self.m1.device, w=self.m1.w, l=self.m1.l, nf=self.dummies, joined=True)
+
+    def frame(self, cell: db.Cell) -> dict:
+        """Draw both rows and their wiring; return the ports and the box the ring must enclose."""
+        frame = self.pair.draw_row(cell)
+        gates = frame["gates"]
+        x1, y1, x2, y2 = frame["box"]
+
+        # replica row above the channel, flipped so its gate bars face the tracks
+        unit, dummy = self.replica_unit, self.replica_dummy
+        width = Row.width(unit, self.pattern, dummy)
+        left = tech.snap((x1 + x2 - width) / 2)
+        base = tech.snap(y2 + TRACK_SPACE + unit.bbox()[3])
+        row_cell = cell.layout().create_cell(f"{self.name}_cn")
+        cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DCplxTrans()))
+        replicas = Row(row_cell, unit, self.pattern, dummy, base, True, left)
+
+        # CNa: gate on ga, plate on db; CNb: gate on gb, plate on da
+        taken = {"Metal1": [stub.x for stub in frame["stubs"] if stub.layer == "Metal1"],
+                 "Metal3": [stub.x for stub in frame["stubs"] if stub.layer == "Metal3"]}
+        other = {"A": "B", "B": "A"}
+        for role, placed in replicas.units:
+            if role == "dummy":
+                continue
+            gate = placed.terminal("G")
+            plate = placed.terminal("D")
+            x = free_x(taken["Metal1"], gate.box[0] + STUB, gate.box[2] - STUB)
+            stub_to_track(cell, Stub("Metal1", x, gates[role], gate.box[3]), gates[role], "Metal2")
+            taken["Metal1"].append(x)
+            x = free_x(taken["Metal3"], plate.box[0] + STUB, plate.box[2] - STUB)
+            target = gates[other[role]]
+            stub_to_track(cell, Stub("Metal3", x, target, plate.box[3]), target, "Metal4")
+            drain_via(cell, Terminal("Metal2", (x - STUB / 2, plate.box[1], x + STUB / 2, plate.box[3])))
+            taken["Metal3"].append(x)
+
+        rx1, ry1, rx2, ry2 = replicas.box()
+        box = (min(x1, rx1), y1, max(x2, rx2), ry2)
+        return {"tracks": frame["tracks"], "rows": [frame["row"], replicas], "box": box}
+
+    def draw(self, cell: db.Cell) -> None:
+        frame = self.frame(cell)
+        ring = GuardRing(around=frame["box"], kind="ptap", net="VSS")
+        placed = ring.place(cell)
+        for row in frame["rows"]:
+            tie_dummies(cell, row, ring)
+        terminals = dict(frame["tracks"])
+        terminals["VSS"] = placed.terminal("VSS")
+        for name in self.ports:
+            pin(cell, name, terminals[name])
+
+    def bbox(self):
+        box = self.layout().dbbox()
+        return (box.left, box.bottom, box.right, box.top)
+
+    def readback(self, cell: db.Cell) -> dict:
+        from . import readback
+
+        return readback.units(cell)
+
+    @property
+    def replica(self) -> CapReplica:
+        return CapReplica(like=self.m1, fingers=self.cn_fingers)
+
+    def to_spice(self) -> str:
+        m1, cn = self.m1, self.replica
+        lines = [
+            f".subckt {self.name} {' '.join(self.ports)}",
+            m1.instance_line("M1a", "da", "ga", "sa", "VSS"),
+            m1.instance_line("M1b", "db", "gb", "sb", "VSS"),
+            cn.instance_line("CNa", "db", "ga", "VSS"),
+            cn.instance_line("CNb", "da", "gb", "VSS"),
+            f".ends {self.name}",
+        ]
+        return "\n".join(lines) + "\n"
+
+
+def free_x(taken: list[float], low: float, high: float, step: float = 0.1) -> float:
+    """The point of [low, high] nearest its middle that keeps CLEAR from every taken stub."""
+    middle = (low + high) / 2
+    candidates = sorted((tech.snap(low + index * step) for index in range(int((high - low) / step) + 1)),
+                        key=lambda x: abs(x - middle))
+    for x in candidates:
+        if all(abs(x - other) >= CLEAR for other in taken):
+            return x
+    raise ParameterError(f"no room for a replica stub between x = {low:g} and {high:g} um clear of the pair's stubs")

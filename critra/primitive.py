@@ -1,0 +1,109 @@
+"""What every primitive shares: placing, terminals and writing both views."""
+
+import dataclasses
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech
+
+
+class ParameterError(ValueError):
+    """Input that cannot be drawn: the message names the parameter and the limit."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Terminal:
+    layer: str
+    box: tuple[float, float, float, float]  # x1, y1, x2, y2 in um
+
+    def moved(self, trans: db.DCplxTrans) -> "Terminal":
+        moved = trans * db.DBox(*self.box)
+        return Terminal(self.layer, (moved.left, moved.bottom, moved.right, moved.top))
+
+    @property
+    def center(self) -> tuple[float, float]:
+        x1, y1, x2, y2 = self.box
+        return ((x1 + x2) / 2, (y1 + y2) / 2)
+
+
+@dataclasses.dataclass
+class Placement:
+    primitive: object
+    instance: db.Instance
+    trans: db.DCplxTrans
+
+    def terminal(self, name: str) -> Terminal:
+        return self.primitive.terminals()[name].moved(self.trans)
+
+    def bbox(self) -> tuple[float, float, float, float]:
+        box = self.instance.dbbox()
+        return (box.left, box.bottom, box.right, box.top)
+
+
+class Primitive:
+    """Mixin for the frozen parameter dataclasses."""
+
+    ports: tuple[str, ...] = ()
+
+    @property
+    def name(self) -> str:
+        raise NotImplementedError
+
+    def check(self) -> None:
+        pass
+
+    def draw(self, cell: db.Cell) -> None:
+        raise NotImplementedError
+
+    def terminals(self) -> dict[str, Terminal]:
+        raise NotImplementedError
+
+    def to_spice(self) -> str:
+        raise NotImplementedError
+
+    def layout(self, target: db.Layout | None = None) -> db.Cell:
+        """This primitive's cell in target (a new layout if none), drawn once per layout."""
+        self.check()
+        target = target or tech.new_layout()
+        found = target.cell(self.name)
+        if found is not None:
+            return found
+        cell = target.create_cell(self.name)
+        self.draw(cell)
+        # klayout destroys the cells with their Layout object, so the cell keeps it alive
+        cell.owner = target
+        return cell
+
+    def place(self, top: db.Cell, origin: tuple[float, float] = (0.0, 0.0), mirror: bool = False) -> Placement:
+        """Insert this primitive under top; mirror flips it about its own y axis."""
+        cell = self.layout(top.layout())
+        trans = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, origin[0], origin[1])
+        instance = top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return Placement(self, instance, trans)
+
+    def write(self, directory: str | Path) -> tuple[Path, Path]:
+        """Write NAME.gds and NAME.spice; the top cell carries its port labels."""
+        self.check()
+        directory = Path(directory)
+        layout = tech.new_layout()
+        cell = self.layout(layout)
+        spice = self.to_spice()
+        directory.mkdir(parents=True, exist_ok=True)
+        gds = directory / f"{self.name}.gds"
+        netlist = directory / f"{self.name}.spice"
+        layout.write(str(gds))
+        netlist.write_text(spice)
+        return gds, netlist
+
+    def readback(self, cell: db.Cell) -> dict:
+        raise NotImplementedError
+
+
+def fmt(value: float) -> str:
+    """A size for a cell name: 2.8 gives 2p8."""
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+def um(value: float) -> str:
+    return f"{value:.4g}u"

@@ -1,0 +1,380 @@
+"""Figures measured back from a drawn cell, and their comparison with the parameters."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech
+
+ROLES = ("A", "B", "dummy")
+ROLE_KEY = 1  # GDS property attribute that names a unit's role
+KINDS = ("ptap", "ntap")
+
+
+class ReadbackError(ValueError):
+    """A measured figure differs from its parameter, or the cell cannot be measured."""
+
+
+# Layers
+
+
+def _layer_region(source: db.Cell | db.Instance, name: str) -> db.Region:
+    """One layer of a cell or of an instance's subtree, flattened and merged.
+
+    For an instance the shapes are given in the coordinates of the cell that holds it.
+    """
+    cell = source.cell if isinstance(source, db.Instance) else source
+    layout = cell.layout()
+    number, datatype = tech.layer(name)
+    found = layout.find_layer(number, datatype)
+    if found is None:
+        return db.Region()
+    flat = db.Region(cell.begin_shapes_rec(found))
+    if not isinstance(source, db.Instance):
+        return flat.merged()
+    placed = db.Region()
+    for trans in source.cell_inst.each_cplx_trans():
+        placed += flat.transformed(trans)
+    return placed.merged()
+
+
+def _check_units(cell: db.Cell) -> None:
+    dbu = cell.layout().dbu
+    if abs(dbu - tech.DBU) > 1e-12:
+        raise ReadbackError(f"{cell.name}: database unit {dbu:g} um, but critra measures in {tech.DBU:g} um")
+
+
+def _um(value_dbu: float) -> float:
+    return round(value_dbu * tech.DBU, 6)
+
+
+def _box_um(box: db.Box) -> tuple[float, float, float, float]:
+    return (_um(box.left), _um(box.bottom), _um(box.right), _um(box.top))
+
+
+def _box_dbu(box) -> db.Box:
+    x1, y1, x2, y2 = (float(value) for value in box)
+    return db.Box(tech.to_dbu(min(x1, x2)), tech.to_dbu(min(y1, y2)), tech.to_dbu(max(x1, x2)), tech.to_dbu(max(y1, y2)))
+
+
+# Transistors
+
+
+def _gates(source: db.Cell | db.Instance) -> list[db.Box]:
+    """Every gate (GatPoly over Activ) as a box, sorted left to right."""
+    region = _layer_region(source, "GatPoly") & _layer_region(source, "Activ")
+    boxes = []
+    for polygon in region.each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            x1, y1, _, _ = _box_um(box)
+            raise ReadbackError(f"gate at ({x1:g}, {y1:g}) um is not a rectangle, so it has no single w and l")
+        boxes.append(box)
+    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+def _where(box: db.Box) -> str:
+    return f"({_um(box.left):g}, {_um(box.bottom):g})"
+
+
+def _one_size(boxes: list[db.Box], figure: str, what: str) -> float:
+    """The common w (height) or l (width) of the gates; unequal fingers are an error."""
+    size = (lambda box: box.height()) if figure == "w" else (lambda box: box.width())
+    values = sorted({size(box) for box in boxes})
+    if len(values) > 1:
+        groups = []
+        for value in values:
+            members = [box for box in boxes if size(box) == value]
+            places = ", ".join(_where(box) for box in members[:3]) + (" ..." if len(members) > 3 else "")
+            groups.append(f"{_um(value):g} um on {len(members)} finger(s) at {places}")
+        raise ReadbackError(f"{what}: fingers of unequal {figure}: " + "; ".join(groups))
+    return _um(values[0])
+
+
+def _device(source: db.Cell | db.Instance, gates: db.Region) -> str:
+    implant = _layer_region(source, "pSD") & _layer_region(source, "NWell")
+    if (gates - implant).is_empty():
+        return "sg13_lv_pmos"
+    if (gates & implant).is_empty():
+        return "sg13_lv_nmos"
+    raise ReadbackError("some gates lie in pSD and NWell and some do not: the cell mixes n and p devices")
+
+
+def mosfet(source: db.Cell | db.Instance) -> dict:
+    """Finger count, finger w and l, and device type of one transistor's cell or instance."""
+    cell = source.cell if isinstance(source, db.Instance) else source
+    _check_units(cell)
+    boxes = _gates(source)
+    name = cell.name
+    if not boxes:
+        raise ReadbackError(f"{name}: no gate (GatPoly over Activ) found")
+    gates = db.Region()
+    for box in boxes:
+        gates.insert(box)
+    w = _one_size(boxes, "w", name)
+    l = _one_size(boxes, "l", name)
+    return {"fingers": len(boxes), "w": w, "l": l, "w_total": round(w * len(boxes), 6), "device": _device(source, gates)}
+
+
+# Composites
+
+
+def _centroid(boxes: list[db.Box]) -> tuple[float, float]:
+    area = sum(box.area() for box in boxes)
+    x = sum(box.area() * (box.left + box.right) / 2 for box in boxes) / area
+    y = sum(box.area() * (box.bottom + box.top) / 2 for box in boxes) / area
+    return (round(x * tech.DBU, 9), round(y * tech.DBU, 9))
+
+
+def units(cell: db.Cell) -> dict:
+    """Per role (A, B, dummy): unit and finger count, finger w and l, and the area-weighted gate centroid."""
+    _check_units(cell)
+    found: dict[str, list[tuple[db.Instance, list[db.Box]]]] = {role: [] for role in ROLES}
+    for instance in cell.each_inst():
+        role = instance.property(ROLE_KEY)
+        if role is None:
+            continue
+        if role not in ROLES:
+            raise ReadbackError(f"{cell.name}: instance of {instance.cell.name} has role {role!r}, not one of {', '.join(ROLES)}")
+        boxes = _gates(instance)
+        if not boxes:
+            raise ReadbackError(f"{cell.name}: {role} unit {instance.cell.name} holds no gate")
+        found[role].append((instance, boxes))
+
+    missing = [role for role in ("A", "B") if not found[role]]
+    if missing:
+        raise ReadbackError(f"{cell.name}: no unit with role {' or '.join(missing)} (GDS property {ROLE_KEY} on the instances)")
+
+    measured = {}
+    for role in ROLES:
+        members = found[role]
+        boxes = [box for _, unit in members for box in unit]
+        entry = {"units": len(members), "fingers": len(boxes)}
+        if boxes:
+            entry["w"] = _one_size(boxes, "w", f"{cell.name} role {role}")
+            entry["l"] = _one_size(boxes, "l", f"{cell.name} role {role}")
+            entry["centroid"] = _centroid(boxes)
+        measured[role] = entry
+    measured["dummy_fingers"] = measured["dummy"]["fingers"]
+    return measured
+
+
+# Via stacks
+
+
+def stack(cell: db.Cell) -> dict:
+    """Conductors present from the bottom up, and the number of cuts on each cut layer."""
+    _check_units(cell)
+    conductors = ("Activ", "GatPoly", *tech.METALS)
+    layers = tuple(name for name in conductors if not _layer_region(cell, name).is_empty())
+    cuts = {}
+    for cut in dict.fromkeys(tech.CUTS.values()):
+        count = _layer_region(cell, cut).count()
+        if count:
+            cuts[cut] = count
+    if not layers:
+        raise ReadbackError(f"{cell.name}: no conductor drawn")
+    return {"layers": layers, "cuts": cuts}
+
+
+# Guard rings
+
+
+def _tie(cell: db.Cell, kind: str) -> db.Region:
+    activ = _layer_region(cell, "Activ")
+    implant = _layer_region(cell, "pSD")
+    well = _layer_region(cell, "NWell")
+    if kind == "ptap":
+        return (activ & implant) - well
+    return (activ & well) - implant
+
+
+def _holes(polygon: db.Polygon) -> list[db.Region]:
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
+
+
+def _encloses(hole: db.Region, box: db.Box) -> bool:
+    return (db.Region(box) - hole).is_empty()
+
+
+def _covers(outer: db.Box, inner: db.Box) -> bool:
+    return outer.contains(inner.p1) and outer.contains(inner.p2)
+
+
+def _loop(region: db.Region, box: db.Box) -> db.Polygon | None:
+    """The polygon of region with a hole that holds box, if there is one."""
+    for polygon in region.each():
+        if any(_encloses(hole, box) for hole in _holes(polygon)):
+            return polygon
+    return None
+
+
+def _sides(polygon: db.Polygon, hole: db.Box) -> dict[str, db.Region]:
+    """The ring cut into the bands left, right, below and above its hole."""
+    ring = db.Region(polygon)
+    outer = polygon.bbox()
+    bands = {
+        "left": db.Box(outer.left, outer.bottom, hole.left, outer.top),
+        "right": db.Box(hole.right, outer.bottom, outer.right, outer.top),
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+        "top": db.Box(outer.left, hole.top, outer.right, outer.top),
+    }
+    return {side: ring & db.Region(band) for side, band in bands.items()}
+
+
+def ring(cell: db.Cell, kind: str, around) -> dict:
+    """Whether the tie diffusion of kind forms one closed loop, with Metal1 and contacts, around the box."""
+    if kind not in KINDS:
+        raise ReadbackError(f"kind {kind}: a guard ring is one of {', '.join(KINDS)}")
+    _check_units(cell)
+    box = _box_dbu(around)
+    result = {"kind": kind, "closed": False, "contacts": 0}
+
+    def fail(reason: str) -> dict:
+        result["reason"] = reason
+        return result
+
+    tie = _tie(cell, kind)
+    if tie.is_empty():
+        return fail(f"missing: no {kind} tie diffusion in {cell.name}")
+
+    loop = _loop(tie, box)
+    if loop is None:
+        for polygon in tie.each():
+            if polygon.holes() and _covers(polygon.bbox(), box):
+                return fail(f"does not enclose: the {kind} ring's hole does not hold all of {tuple(around)}")
+        if _covers(tie.bbox(), box):
+            return fail(f"gap: the {kind} tie runs around {tuple(around)} but is open")
+        return fail(f"does not enclose: no {kind} tie runs around {tuple(around)}")
+    if loop.holes() != 1:
+        return fail(f"the {kind} ring has {loop.holes()} holes, not one")
+    hole = db.Polygon(list(loop.each_point_hole(0))).bbox()
+    result["inner"] = _box_um(hole)
+    result["outer"] = _box_um(loop.bbox())
+
+    metal = _layer_region(cell, "Metal1") & db.Region(loop)
+    if metal.is_empty():
+        return fail(f"missing: no Metal1 on the {kind} ring")
+    if _loop(metal, box) is None:
+        return fail(f"gap: the Metal1 over the {kind} ring is open")
+
+    contacts = _layer_region(cell, "Cont") & metal
+    result["contacts"] = contacts.count()
+    for side, band in _sides(loop, hole).items():
+        if (contacts & band).is_empty():
+            return fail(f"missing: no Cont on the {side} side of the {kind} ring")
+
+    result["closed"] = True
+    result["reason"] = "closed"
+    return result
+
+
+# Comparison
+
+
+def _tolerance(tolerance: float | None, default: float) -> float:
+    grid = tech.rule("grid")
+    value = default if tolerance is None else float(tolerance)
+    if not 0 <= value < grid:
+        raise ReadbackError(f"tolerance {value:g} um: must be at least 0 and below one grid step ({grid:g} um)")
+    return value
+
+
+def _differences(expected, measured, tolerance: float, name: str) -> list[str]:
+    if isinstance(expected, dict):
+        if not isinstance(measured, dict):
+            return [f"{name}: expected a group of figures, measured {measured!r}"]
+        found = []
+        for key, value in expected.items():
+            figure = f"{name}.{key}" if name else str(key)
+            if key not in measured:
+                found.append(f"{figure}: expected {value!r}, not measured")
+                continue
+            found += _differences(value, measured[key], tolerance, figure)
+        return found
+
+    if isinstance(expected, (tuple, list)):
+        if not isinstance(measured, (tuple, list)) or len(measured) != len(expected):
+            return [f"{name}: expected {tuple(expected)}, measured {measured!r}"]
+        point = len(expected) == 2 and all(isinstance(value, (int, float)) for value in expected)
+        axes = (" x", " y") if point else tuple(f"[{index}]" for index in range(len(expected)))
+        found = []
+        for axis, value, got in zip(axes, expected, measured):
+            found += _differences(value, got, tolerance, f"{name}{axis}")
+        return found
+
+    if isinstance(expected, bool) or isinstance(expected, str) or expected is None:
+        return [] if measured == expected and type(measured) is type(expected) else [f"{name}: expected {expected!r}, measured {measured!r}"]
+
+    if isinstance(expected, int):
+        if isinstance(measured, bool) or not isinstance(measured, int) or measured != expected:
+            return [f"{name}: expected {expected}, measured {measured!r}"]
+        return []
+
+    if isinstance(expected, float):
+        if isinstance(measured, bool) or not isinstance(measured, (int, float)):
+            return [f"{name}: expected {expected:g} um, measured {measured!r}"]
+        if abs(measured - expected) > tolerance:
+            return [f"{name}: expected {expected:g} um, measured {measured:g} um"]
+        return []
+
+    raise ReadbackError(f"{name}: can't compare an expected value of type {type(expected).__name__}")
+
+
+def compare(expected: dict, measured: dict, tolerance: float | None = None) -> None:
+    """Raise ReadbackError listing every expected figure that the measurement misses or differs in.
+
+    Counts and names must match exactly, lengths (floats, in um) within tolerance,
+    which defaults to half a database unit and must stay below one grid step.
+    """
+    limit = _tolerance(tolerance, tech.DBU / 2)
+    found = _differences(expected, measured, limit, "")
+    if found:
+        message = "; ".join(found)
+        if isinstance(measured, dict) and measured.get("reason"):
+            message += f" ({measured['reason']})"
+        raise ReadbackError(message)
+
+
+def centroid_match(measured: dict, tolerance: float | None = None) -> None:
+    """A and B centroids of a units() measurement must agree in x and in y."""
+    limit = _tolerance(tolerance, tech.DBU)
+    try:
+        a, b = measured["A"]["centroid"], measured["B"]["centroid"]
+    except (KeyError, TypeError):
+        raise ReadbackError("centroid: the measurement holds no centroid for A and for B") from None
+    for axis, value_a, value_b in zip(("x", "y"), a, b):
+        if abs(value_a - value_b) > limit:
+            raise ReadbackError(f"centroid {axis}: A at {value_a:.4f} um, B at {value_b:.4f} um, "
+                                f"{abs(value_a - value_b) * 1000:.1f} nm apart (tolerance {limit * 1000:g} nm)")
+
+
+# Files
+
+
+def read_gds(path: str | Path, top: str | None = None) -> db.Cell:
+    """The top cell of a GDS file, or the cell named top."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadbackError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ReadbackError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
+
+    if top is not None:
+        cell = layout.cell(top)
+        if cell is None:
+            raise ReadbackError(f"{path}: no cell named {top}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(sorted(cell.name for cell in tops)) or "none"
+            raise ReadbackError(f"{path}: {len(tops)} top cells ({names}), expected exactly one; name the top cell")
+        cell = tops[0]
+
+    # klayout destroys the cells once the Python Layout object is collected, so the
+    # returned cell holds a reference to its layout.
+    cell.owner = layout
+    return cell

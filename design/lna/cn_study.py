@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""cn_ratio of the core over the replica's finger count, at the locked corners, with the core testbench."""
+
+import argparse
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from critra import tech  # noqa: E402
+from critra.core import LnaCore  # noqa: E402
+
+DECK = ROOT / "design" / "lna" / "core.sp"
+LIMITS = ROOT / "signoff" / "primitives.limits.toml"
+RUNS = ROOT / "build" / "cn_study"
+
+# how the devices are written: as drawn, with the model's pre_layout=0, and one device a finger
+VARIANTS = ("pre_layout=1", "pre_layout=0", "pre_layout=0 split")
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def corners(path: Path = LIMITS) -> list[dict]:
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no such file") from None
+    found = table.get("corner", [])
+    if not found:
+        raise StudyError(f"{path}: no [[corner]] entries")
+    return found
+
+
+def cell_netlist(cn_fingers: int, variant: str) -> str:
+    text = dataclasses.replace(LnaCore.from_sizes(), cn_fingers=cn_fingers).to_spice()
+    if variant == "pre_layout=1":
+        return text
+
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            if variant == "pre_layout=0 split":
+                found = re.search(r"\bw=([0-9.]+)u\b.*\bng=(\d+)\b", line)
+                if not found:
+                    raise StudyError(f"cannot split the device line {line!r}")
+                fingers = int(found.group(2))
+                finger = float(found.group(1)) / fingers
+                line = re.sub(r"\bw=[0-9.]+u\b", f"w={finger:g}u", line)
+                line = re.sub(r"\bng=\d+\b", f"ng=1 m={fingers}", line)
+            line += " pre_layout=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def header(corner: dict) -> str:
+    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    return "\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        ".include cell.spice",
+    ]) + "\n"
+
+
+def deck(corner: dict) -> str:
+    title, _, body = DECK.read_text().partition("\n")
+    return f"{title}\n{header(corner)}{body}"
+
+
+def run(folder: Path, corner: dict, cell: str) -> dict:
+    """One ngspice run of the core testbench in its own folder; every figure it printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "cell.spice").write_text(cell)
+    (folder / "core.sp").write_text(deck(corner))
+
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise StudyError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{folder}: ngspice did not finish") from None
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+
+    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if "error" in line.lower()]
+    if done.returncode != 0 or errors:
+        raise StudyError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(errors) or 'no message'}")
+
+    figures: dict[str, list[float]] = {}
+    for line in done.stdout.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            figures.setdefault(found.group(1), []).append(float(found.group(2)))
+    for name, count in (("cn_ratio", 2), ("id_ma", 1), ("cgd_ff", 1), ("cn_ff", 1)):
+        if len(figures.get(name, [])) != count:
+            raise StudyError(f"{folder}: expected {count} value(s) of {name}, got {figures.get(name, [])}")
+    return figures
+
+
+def table(results: dict, counts: list[int], names: list[str]) -> str:
+    columns = ["devices".ljust(18), "CN"] + [name.ljust(9) for name in names]
+    rule = " ".join("=" * len(column) for column in columns)
+    lines = [rule, " ".join(columns).rstrip(), rule]
+    for variant in VARIANTS:
+        for count in counts:
+            cells = [variant.ljust(18), str(count).ljust(2)]
+            for name in names:
+                sides = results[variant, name, count]["cn_ratio"]
+                text = f"{sides[0]:.3f}" if abs(sides[0] - sides[1]) < 5e-4 else f"{sides[0]:.3f}/{sides[1]:.3f}"
+                cells.append(text.ljust(9))
+            lines.append(" ".join(cells).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fingers", type=int, nargs=2, default=(12, 20), metavar=("FIRST", "LAST"))
+    parser.add_argument("--runs", type=Path, default=RUNS, help="run folder")
+    args = parser.parse_args(argv)
+    counts = list(range(args.fingers[0], args.fingers[1] + 1))
+    if not counts or counts[0] < 1:
+        parser.error("the finger range must run upwards from at least 1")
+
+    try:
+        found = corners()
+        results = {}
+        for variant in VARIANTS:
+            for corner in found:
+                for count in counts:
+                    folder = args.runs / variant.replace("=", "").replace(" ", "_") / corner["name"] / f"cn{count}"
+                    results[variant, corner["name"], count] = run(folder, corner, cell_netlist(count, variant))
+    except (StudyError, tech.TechError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    names = [corner["name"] for corner in found]
+    print(table(results, counts, names))
+    print()
+
+    middle = counts[len(counts) // 2]
+    print(f"M1 per side at CN {middle}, mA, and Cgd / CN, fF:")
+    for variant in VARIANTS:
+        for name in names:
+            figures = results[variant, name, middle]
+            print(f"  {variant:18s} {name:10s} id {figures['id_ma'][0]:.3f}  "
+                  f"Cgd {figures['cgd_ff'][0]:.2f}  CN {figures['cn_ff'][0]:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The LNA is a pseudo-differential common-source stage without a cascode, neutralised by cross-coupled replica capacitors and matched with on-chip spirals. Before layout, the plan was checked against concrete cases that would make a correct-looking design fail on silicon or in sign-off. Most of them were worked on schematic models of the core with the kit's transistor models and ideal passives. Each finding below was checked against the kit or the ``signoff`` manual before the plan was changed.
+
+The last column names the test or run that shows the finding is handled. A row reads "not yet covered" until that test exists and passes.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 38 16
+
+   * - no.
+     - finding
+     - severity
+     - what the design does
+     - covered by
+   * - 1
+     - The common mode is unstable. In common mode the replicas add to Cgd (about 67 fF of feedback in all), and the centre-tapped Ls degenerates the common mode only by its leakage inductance L(1 - k). The core model had a common-mode K of 0.2 to 0.6 and \|Scc11\| of 1.2 to 1.4 near the band at every corner.
+     - high
+     - Rcs and Rcd (``rppd``) sit in the centre taps of Ls and Ld. They carry no differential current, so they damp the common mode alone. In the model 30 ohm in the Ld tap and 20 ohm in the Ls tap raised the common-mode K to 1.08 for 1.2 dB of differential gain. Both are sized on the schematic before layout, and ``kcc_min`` of the wide bench is a binding row at every corner and in 40 samples.
+     - not yet covered
+   * - 2
+     - The kit's spiral symbols do not fit a subcircuit with our own pin order. They netlist ``X.. p m sub inductor`` and ``X.. LA LC LB sub inductor3`` and append ``m=``. A ``.subckt inductor3 LA LB LC`` stops ngspice with "Too many parameters", and with only the pin count corrected the source of M1b lands on the centre tap.
+     - high
+     - The subcircuits are ``inductor LA LB SUB`` and ``inductor3 LA LC LB SUB``, in the kit's order, with the substrate pin on the ring ground and no ``m=``. A test netlists one instance of each kind, simulates it and runs the kit's LVS deck on its layout.
+     - not yet covered
+   * - 3
+     - LVS cannot see a split ground. Each half of a split ptap ring taps the substrate, and both the kit's deck and ``signoff`` join nets through the substrate, so the two halves extract as one VSS. Unjoined ground pads are what made the chips of "Design of a Low-voltage (0.7 V) Transformer-feedback LNA for Wireless LAN and a UWB LNA for UWB Systems" fail (sections 2.4.3, 3.4.3 and 4.1).
+     - high
+     - An own ground check requires every VSS port to be joined to the others through metal alone and ignores substrate ties. The planted ground-split fault is aimed at this check rather than at LVS.
+     - not yet covered
+   * - 4
+     - A shape-by-shape mirror check fails every correct LNA. CN+ and CN- cross on the symmetry axis and the spiral underpasses lie on it, so a strip drawn in TopMetal2 on one side has its image in TopMetal1.
+     - medium
+     - The mirror check compares instances (position, orientation and parameters) and partner nets. Crossovers lie in crossover windows declared in the parameter set and printed in the report. Two planted faults guard it: one half shifted, and a device moved inside a window.
+     - not yet covered
+   * - 5
+     - Shorting the outputs does not give a gain failure. With outp and outn on one node Sdd21 is zero and prints as -inf, and a short drawn in the layout alone makes the own extraction differ from the schematic, so the spec rows cannot run. A crash does not count as a catch.
+     - medium
+     - There are two faults. A short in the layout alone must fail lvs. A short in the sizes file, which both views carry, must fail ``spec:gain``, and the bench prints a finite floor of -100 dB instead of -inf.
+     - not yet covered
+   * - 6
+     - Figures in dB fail as printed. ``signoff`` fails a figure that meets a lone max only by being negative unless the bench lists it under ``as_printed``, so ``s11_max_db`` and ``s12_max_db`` would fail on a good design.
+     - medium
+     - The sp bench lists ``s11_max_db``, ``s12_max_db`` and ``s22_max_db`` under ``as_printed``.
+     - not yet covered
+   * - 7
+     - The own TopMetal2 wide-space check would flag every spiral, whose 8 um lines are 3 um apart. The kit runs TM2.bR only outside the IND marker.
+     - medium
+     - The own check takes the kit's scope and skips TopMetal2 inside the IND marker. Rule tests place a case just inside and just outside the marker.
+     - not yet covered
+   * - 8
+     - The half-turn fault on the degeneration spiral may not fail S11. A 2-turn Ls cut to 1 turn keeps 0.43 of its inductance, and with 15 ohm of gate-inductor loss a re-tuned model still met S11 at every corner. A 1-turn Ls cannot be halved at all.
+     - medium
+     - The faulted S11 is simulated at every corner before the patch is committed. Where it still passes, the fault is kept and reported as a miss. The design is not weakened to make the fault visible.
+     - not yet covered
+   * - 9
+     - Power exceeds 6 mW at a corner that was not in the set. With 3.3 mA at tt, a resistor-fed mirror drew 4.84 mA (6.38 mW) and a constant-gm reference 4.62 mA (6.09 mW) at ff, bcs, 1.32 V and 85 C. The only high-supply corner was cold, while the current rises most when hot.
+     - high
+     - A fourth locked corner, ``fast_hot`` (ff, bcs, 1.32 V, 85 C), sets the power budget. The plan takes about 3.1 mA at tt with a resistor-fed mirror, which allows at most 4.55 mA at ``fast_hot``. A reference whose current does not climb with temperature and supply would allow more at tt.
+     - not yet covered
+   * - 10
+     - Spiral capacitance kept inside the pi model makes the own extraction fail the ``signoff`` rule that it holds at least half of Magic's wiring capacitance. Magic counts 242 fF for one 6 nH gate spiral, and the four spirals carry 0.9 to 1.2 pF. A plate-only estimate reached 21 % of Magic's figure.
+     - high
+     - The model's capacitance is switched off by a model parameter in the extracted netlist, and the own extraction writes the area and fringe capacitance of the spiral metal as wiring. A test holds each spiral net against Magic's figure, and every spiral cell goes through pex.
+     - not yet covered
+   * - 11
+     - The match and gain budgets left out the spirals' own capacitance, 50 to 80 fF at each gate against 112 fF of device. With it Lg falls to 4 to 5 nH, Ls rises to 2 to 2.5 nH per side, and gain drops to 13.0 dB at tt and 12.2 dB at ``slow_hot`` before Cout and extraction losses.
+     - medium
+     - Lg, Ls and Ld are sized with the spiral capacitance from the first schematic on. The gain margin is 13 dB at tt and 12 dB at ``slow_hot``.
+     - not yet covered
+
+The noise, area and CI budgets closed. With 9 to 12 ohm per gate spiral the NF came to 1.3 to 1.7 dB, a mirror-symmetric floorplan needs 0.30 to 0.35 mm2, and the LNA sign-off needs 300 to 400 runs of 0.3 to 0.6 s plus 95 s per two-tone transient. The two tones are kept about 10 MHz apart, because at 1 MHz spacing one transient took about 16 minutes.
+
+One worry did not hold. Magic sees a spiral as plain metal, which would make every spiral cell fail LVS. ``signoff`` compares a cell whose schematic holds an inductor through the kit's KLayout deck instead, and notes this in its report (``signoff help drawn``). A probe cell made of the kit's own ``inductor3`` PCell and a ptap passed drc, lvs and pex that way.
+
+Open cases
+----------
+
+The cases below are estimates made on the plan and have not been simulated yet. Each is listed in ``signoff/pending`` under the key given, and its fix is part of the description of the part it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - no.
+     - case
+     - what the design will do
+     - status
+   * - 1
+     - K above 1 shows unconditional stability only together with \|delta\| < 1 or mu > 1, and the common mode has a K row alone. For Scc11 = 1.2, Scc22 = 0.9 and Scc12 Scc21 = -0.6, delta is 1.68 and K is 1.31, which passes, while mu is -0.26. Tuning Rcs and Rcd for K alone can end in such a region.
+     - The wide bench prints ``kcc_min`` as the lesser of the common-mode K and the common-mode mu at each frequency, against the same locked limit of 1. The example above becomes a test case.
+     - not built yet (``critra:review:cm_mu``)
+   * - 2
+     - Mutual inductance is modelled only inside a centre-tapped spiral or a transformer. With gate spirals 241 um across and centres about 270 um apart, a dipole estimate gives about 50 pH between Lg (4.5 turns) and a 3 nH, 3-turn Ld. The mirrored layout turns this into differential feedback, which can move \|S11\| by about 0.07 and add an S12 term near -36 dB.
+     - The mutual inductance of every pair of placed spirals is computed from the GDS, non-parallel segments included, and the couplings go into the netlist that the LNA benches simulate.
+     - not built yet (``critra:review:spiral_coupling``)
+   * - 3
+     - The Ld tap reaches VDD through Rcd, and the benches use an ideal supply. Rcd of 30 ohm gives about 17 mS of common-mode damping at the drain. A 1 nH supply lead, 73 ohm at 5.8 GHz in the common-mode half circuit, brings that to about 6.7 mS, and the common-mode K of 1.08 could fall to about 0.5.
+     - A damped on-chip bypass from VDD to VSS is placed beside Rcd, and the wide bench runs with a stated supply-lead inductance as well as with an ideal supply.
+     - not built yet (``critra:review:vdd_bypass``)
+   * - 4
+     - Spiral resistance is taken at its 5.8 GHz value (9 to 12 ohm) at every frequency. A gate spiral of about 356 squares of TopMetal2 has 3.9 ohm at DC, so below 2 GHz the simulated loss is about twice the real one, and a K of 1.5 can really be near 0.75. The metal also loses about a quarter of its resistance at -40 C, where ``fast_cold`` has high gain.
+     - Spiral resistance becomes an R-L ladder fitted from DC to 20 GHz, with the temperature coefficient of the metal. Its 1 GHz value is tested against a separate calculation near the DC resistance.
+     - not built yet (``critra:review:spiral_r_ladder``)
+   * - 5
+     - Spiral capacitance returns to ideal ground. Under a 241 um spiral a substrate of about 50 ohm cm puts roughly 230 - j430 ohm in series with the 240 fF, so the effective capacitance is nearer 45 fF. If most of it is missing on silicon, Lg ends up about 1 nH too small and \|S11\| reaches about -9.4 dB while the simulated row passes.
+     - In both views the spiral's oxide capacitance returns to a local substrate node, with substrate resistance and capacitance from that node to the ring, calculated from the substrate resistivity and the distance to the ring.
+     - not built yet (``critra:review:substrate_loss``)

@@ -1,0 +1,139 @@
+import importlib.util
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from critra import overlap
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+SMALL = CASES / "overlap_small.lib"
+CORNERS = CASES / "overlap_corner.lib"
+
+
+def study():
+    spec = importlib.util.spec_from_file_location("cn_study", ROOT / "design" / "lna" / "cn_study.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bias():
+    """Gate voltage of the core testbench and the tt corner of the locked limits."""
+    found = re.search(r"^\.param\s+vg\s*=\s*([0-9.]+)", (ROOT / "design" / "lna" / "core.sp").read_text(), re.MULTILINE)
+    assert found, "the core testbench sets no gate voltage"
+    with open(ROOT / "signoff" / "primitives.limits.toml", "rb") as handle:
+        tt = next(corner for corner in tomllib.load(handle)["corner"] if corner["name"] == "tt")
+    return float(found.group(1)), tt
+
+
+# hand estimate against the simulation at tt
+
+@pytest.mark.parametrize("variant, pre_layout, split", [
+    ("pre_layout=1", 1, False),
+    ("pre_layout=0", 0, False),
+    ("pre_layout=0 split", 0, True),
+])
+def test_estimate_against_simulation(run_folder, variant, pre_layout, split):
+    cn_study = study()
+    vg, tt = bias()
+    figures = cn_study.run(run_folder / "core", tt, cn_study.cell_netlist(16, variant))
+
+    # 10 % catches a factor of 2 in either capacitance, which the ratio alone would hide
+    hand = overlap.estimate(overlap.load("tt", pre_layout), 32, 16, 2.8, vg - tt["vdd"], split)
+    assert hand.cgd * 1e15 == pytest.approx(figures["cgd_ff"][0], rel=0.10)
+    assert hand.replica * 1e15 == pytest.approx(figures["cn_ff"][0], rel=0.10)
+    for simulated in figures["cn_ratio"]:
+        assert hand.ratio == pytest.approx(simulated, rel=0.10)
+
+
+# what the kit's library gives
+
+def test_kit_values():
+    schematic = overlap.load("tt", 1)
+    extracted = overlap.load("tt", 0)
+    assert schematic.value("lov") == pytest.approx(29.423e-9)
+    assert extracted.value("lov") == pytest.approx(20.423e-9)
+    assert schematic.cox * 1e3 == pytest.approx(15.41, rel=1e-3)
+    assert schematic.value("cfrw", ng=32) == pytest.approx(2e-16 / 32)
+
+
+def test_corner_factor_moves_oxide():
+    typical = overlap.load("tt", 1, SMALL, CORNERS)
+    slow = overlap.load("ss", 1, SMALL, CORNERS)
+    assert typical.cox / slow.cox == pytest.approx(1.04)
+
+
+def test_depletion_only_below_the_drain():
+    model = overlap.load("tt", 1, SMALL, CORNERS)
+    assert model.depletion(0.0) == 1.0
+    assert model.depletion(0.3) == 1.0
+    assert model.depletion(-0.001) < 1.0
+    assert model.depletion(-0.7) < model.depletion(-0.3)
+
+
+def test_ratio_follows_fingers_in_both_directions():
+    model = overlap.load("tt", 0, SMALL, CORNERS)
+    fewer = overlap.estimate(model, 32, 15, 2.8, -0.65, split=True)
+    more = overlap.estimate(model, 32, 17, 2.8, -0.65, split=True)
+    assert fewer.ratio == pytest.approx(15 / 16)
+    assert more.ratio == pytest.approx(17 / 16)
+
+
+def test_main_prints_inputs(capsys):
+    assert overlap.main(["--parameters", str(SMALL), "--corners", str(CORNERS)]) == 0
+    printed = capsys.readouterr().out
+    for name in ("toxovo", "epsroxo", "lov", "cfrw", "novo"):
+        assert re.search(rf"^\s+{name}\s+=", printed, re.MULTILINE)
+    assert "cn_ratio = " in printed
+
+
+# inputs that must fail
+
+@pytest.mark.parametrize("case, message", [
+    ("overlap_garbled_line.lib", "cannot read"),
+    ("overlap_garbled_value.lib", "cannot parse"),
+    ("overlap_missing_cfrw.lib", "has no cfrw"),
+])
+def test_bad_parameter_file(case, message):
+    with pytest.raises(overlap.ModelError, match=message):
+        overlap.load("tt", 1, CASES / case, CORNERS)
+
+
+def test_missing_files(tmp_path):
+    with pytest.raises(overlap.ModelError, match="no such file"):
+        overlap.load("tt", 1, tmp_path / "absent.lib", CORNERS)
+    with pytest.raises(overlap.ModelError, match="no such file"):
+        overlap.load("tt", 1, SMALL, tmp_path / "absent.lib")
+    assert overlap.main(["--parameters", str(tmp_path / "absent.lib")]) == 1
+
+
+def test_missing_model_and_section():
+    with pytest.raises(overlap.ModelError, match="no .model"):
+        overlap.read_model(CORNERS)
+    with pytest.raises(overlap.ModelError, match="no .LIB mos_ff"):
+        overlap.load("ff", 1, SMALL, CORNERS)
+
+
+def test_unknown_name_in_expression():
+    with pytest.raises(overlap.ModelError, match="rfmode is not known"):
+        overlap.evaluate("2e-16 * rfmode", {})
+
+
+@pytest.mark.parametrize("pre_layout", [-1, 2])
+def test_pre_layout_past_its_range(pre_layout):
+    with pytest.raises(overlap.ModelError, match="pre_layout"):
+        overlap.load("tt", pre_layout, SMALL, CORNERS)
+
+
+def test_fingers_and_width_past_their_limits():
+    model = overlap.load("tt", 1, SMALL, CORNERS)
+    assert overlap.estimate(model, 1, 1, 0.15, -0.65).ratio > 0
+    with pytest.raises(overlap.ModelError, match="cn_fingers 0"):
+        overlap.estimate(model, 32, 0, 2.8, -0.65)
+    with pytest.raises(overlap.ModelError, match="m1_fingers 0"):
+        overlap.estimate(model, 0, 16, 2.8, -0.65)
+    with pytest.raises(overlap.ModelError, match="width"):
+        overlap.estimate(model, 32, 16, 0.0, -0.65)
