@@ -2,24 +2,34 @@
 
 import klayout.db as db
 
-from . import readback
+from . import readback, tech
 from .capreplica import CapReplica
 from .core import LnaCore
-from .diffpair import DiffPair
+from .diffpair import UNIT_GAP, DiffPair, pattern_offset
 from .guardring import GuardRing
 from .mosfet import Mosfet
 from .ringed import Ringed
+from .viastack import ViaStack
 
 
 def _device_figures(device: Mosfet) -> dict:
     return {"fingers": device.nf, "w": device.w, "l": device.l, "device": device.device}
 
 
-def _pair(measured: dict, fingers: int, w: float, l: float, dummy_fingers: int) -> None:
+def _pair(measured: dict, fingers: int, w: float, l: float, dummy_fingers: int, offset: float) -> None:
+    """Devices as drawn, and A's centroid where the pattern puts it relative to B's (on it, for a common centroid)."""
     expected = {"A": {"fingers": fingers, "w": w, "l": l}, "B": {"fingers": fingers, "w": w, "l": l},
                 "dummy": {"fingers": dummy_fingers}}
     readback.compare(expected, measured)
-    readback.centroid_match(measured)
+    if offset == 0:
+        readback.centroid_match(measured)
+        return
+    (ax, ay), (bx, by) = measured["A"]["centroid"], measured["B"]["centroid"]
+    limit = tech.DBU
+    if abs((ax - bx) - offset) > limit:
+        raise readback.ReadbackError(f"centroid x: A lies {ax - bx:.4f} um from B, the pattern puts it {offset:.4f} um")
+    if abs(ay - by) > limit:
+        raise readback.ReadbackError(f"centroid y: A at {ay:.4f} um, B at {by:.4f} um")
 
 
 def _ring(cell: db.Cell, kind: str, around) -> None:
@@ -39,18 +49,25 @@ def check(primitive, cell: db.Cell) -> None:
     elif isinstance(primitive, Mosfet):
         readback.compare(_device_figures(primitive), readback.mosfet(cell))
     elif isinstance(primitive, DiffPair):
-        _pair(readback.units(cell), primitive.nf, primitive.w, primitive.l, 2 * primitive.dummies)
+        _pair(readback.units(cell), primitive.nf, primitive.w, primitive.l, 2 * primitive.dummies, primitive.centroid_offset())
         if primitive.ring:
-            measured = readback.units(cell)
             _ring(cell, primitive.ring, _units_box(cell))
     elif isinstance(primitive, LnaCore):
         m1 = primitive.m1
-        _pair(readback.units(cell), m1.nf, m1.w, m1.l, 2 * primitive.dummies)
+        _pair(readback.units(cell), m1.nf, m1.w, m1.l, 2 * primitive.dummies, primitive.pair.centroid_offset())
         replicas = cell.layout().cell(f"{primitive.name}_cn")
         if replicas is None:
             raise readback.ReadbackError(f"{primitive.name}: the replica row {primitive.name}_cn is missing")
-        _pair(readback.units(replicas), primitive.cn_fingers, m1.w, m1.l, 2 * primitive.dummies)
+        unit = primitive.replica_unit
+        offset = pattern_offset(primitive.pattern, unit.bbox()[2] - unit.bbox()[0] + UNIT_GAP)
+        _pair(readback.units(replicas), primitive.cn_fingers, m1.w, m1.l, 2 * primitive.dummies, offset)
         _ring(cell, "ptap", _units_box(cell))
+    elif isinstance(primitive, ViaStack):
+        measured = readback.stack(cell)
+        readback.compare({"layers": tuple(primitive.layers)}, measured)
+        empty = [cut for cut in primitive.cuts if not measured["cuts"].get(cut)]
+        if empty:
+            raise readback.ReadbackError(f"cuts: no {', '.join(empty)} between the stack's metals")
     elif isinstance(primitive, GuardRing):
         _ring(cell, primitive.kind, primitive.around)
     else:

@@ -14,6 +14,7 @@ from .mosfet import Mosfet
 from .primitive import ParameterError
 from .ringed import Ringed
 from .tech import TechError
+from .viastack import ViaStack
 
 
 def ringed(primitive, ring: str | None, label: str):
@@ -66,7 +67,12 @@ def build_core(values: dict):
     return dataclass_with_label(core, values.get("name", "lna_core"))
 
 
-BUILDERS = {"mosfet": build_mosfet, "diffpair": build_diffpair, "capreplica": build_capreplica,
+def build_viastack(values: dict):
+    return ViaStack(bottom=values.get("bottom", "Metal1"), top=values.get("top", "Metal2"), width=float(values["width"]),
+                    height=float(values["height"]), label=values.get("name", ""))
+
+
+BUILDERS = {"viastack": build_viastack, "mosfet": build_mosfet, "diffpair": build_diffpair, "capreplica": build_capreplica,
             "guardring": build_guardring, "core": build_core}
 
 
@@ -132,6 +138,13 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--box", type=box_argument, required=True, help="box it encloses, x1,y1,x2,y2 in um")
     sub.add_argument("--width", type=float, default=0.5, help="ring width, um")
     sub.add_argument("--gap", type=float, default=0.5, help="space from the box to the ring, um")
+    common(sub)
+
+    sub = kinds.add_parser("viastack", help="metals from bottom to top joined by full cut arrays")
+    sub.add_argument("--bottom", default="Metal1", help="lowest layer (Activ, GatPoly, Metal1 .. TopMetal2)")
+    sub.add_argument("--top", default="Metal2", help="highest metal")
+    sub.add_argument("--width", type=float, required=True, help="width of the stack, um")
+    sub.add_argument("--height", type=float, required=True, help="height of the stack, um")
     common(sub)
 
     sub = kinds.add_parser("core", help="the LNA core cell from the sizes file")

@@ -11,7 +11,8 @@ from .guardring import GuardRing
 from .mosfet import Mosfet
 from .primitive import ParameterError, Primitive, Terminal
 
-CLEAR = 1.0  # um kept between a replica stub and any pair stub on the same metal
+CLEAR = 0.6  # um between the centres of a replica stub and any pair stub on the same metal
+SLIDE = 10.0  # um the replica row may move off the pair's centre
 
 
 @dataclasses.dataclass(frozen=True)
@@ -67,27 +68,46 @@ class LnaCore(Primitive):
         width = Row.width(unit, self.pattern, dummy)
         left = tech.snap((x1 + x2 - width) / 2)
         base = tech.snap(y2 + TRACK_SPACE + unit.bbox()[3])
-        row_cell = cell.layout().create_cell(f"{self.name}_cn")
-        cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DCplxTrans()))
-        replicas = Row(row_cell, unit, self.pattern, dummy, base, True, left)
-
-        # CNa: gate on ga, plate on db; CNb: gate on gb, plate on da
         taken = {"Metal1": [stub.x for stub in frame["stubs"] if stub.layer == "Metal1"],
                  "Metal3": [stub.x for stub in frame["stubs"] if stub.layer == "Metal3"]}
-        other = {"A": "B", "B": "A"}
-        for role, placed in replicas.units:
-            if role == "dummy":
+
+        # The replica row keeps its own common centroid wherever it sits, so it is slid
+        # sideways in grid steps until each of its stubs clears the pair's.
+        for shift in shifts(SLIDE):
+            trial = Row(None, unit, self.pattern, dummy, base, True, tech.snap(left + shift))
+            try:
+                stubs = replica_stubs(trial, taken)
+            except ParameterError:
                 continue
+            break
+        else:
+            raise ParameterError(f"cn_fingers {self.cn_fingers}: no place within {SLIDE:g} um of the centre lets the replica stubs clear the pair's")
+
+        row_cell = cell.layout().create_cell(f"{self.name}_cn")
+        cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DCplxTrans()))
+        replicas = Row(row_cell, unit, self.pattern, dummy, base, True, tech.snap(left + shift))
+
+        # CNa: gate on ga, plate on db; CNb: gate on gb, plate on da
+        other = {"A": "B", "B": "A"}
+        for (role, placed), (gate_x, plate_x) in zip([entry for entry in replicas.units if entry[0] != "dummy"], stubs):
             gate = placed.terminal("G")
             plate = placed.terminal("D")
-            x = free_x(taken["Metal1"], gate.box[0] + STUB, gate.box[2] - STUB)
-            stub_to_track(cell, Stub("Metal1", x, gates[role], gate.box[3]), gates[role], "Metal2")
-            taken["Metal1"].append(x)
-            x = free_x(taken["Metal3"], plate.box[0] + STUB, plate.box[2] - STUB)
+            stub_to_track(cell, Stub("Metal1", gate_x, gates[role], gate.box[3]), gates[role], "Metal2")
             target = gates[other[role]]
-            stub_to_track(cell, Stub("Metal3", x, target, plate.box[3]), target, "Metal4")
-            drain_via(cell, Terminal("Metal2", (x - STUB / 2, plate.box[1], x + STUB / 2, plate.box[3])))
-            taken["Metal3"].append(x)
+            stub_to_track(cell, Stub("Metal3", plate_x, target, plate.box[3]), target, "Metal4")
+            drain_via(cell, Terminal("Metal2", (plate_x - STUB / 2, plate.box[1], plate_x + STUB / 2, plate.box[3])))
+
+        # tracks reach past the outermost replica stub where the replica row overhangs the pair
+        reach = STUB / 2 + tech.cut_rules("Via1")["above"]
+        track_left = min([x1] + [x - reach for pair in stubs for x in pair])
+        track_right = max([x2] + [x + reach for pair in stubs for x in pair])
+        for y in gates.values():
+            for metal in ("Metal2", "Metal4"):
+                if track_left < x1:
+                    draw.rect(cell, metal, track_left, y - TRACK / 2, x1, y + TRACK / 2)
+                if track_right > x2:
+                    draw.rect(cell, metal, x2, y - TRACK / 2, track_right, y + TRACK / 2)
+        x1, x2 = min(x1, track_left), max(x2, track_right)
 
         rx1, ry1, rx2, ry2 = replicas.box()
         box = (min(x1, rx1), y1, max(x2, rx2), ry2)
@@ -133,9 +153,35 @@ class LnaCore(Primitive):
 def free_x(taken: list[float], low: float, high: float, step: float = 0.1) -> float:
     """The point of [low, high] nearest its middle that keeps CLEAR from every taken stub."""
     middle = (low + high) / 2
+    if high < low:
+        raise ParameterError(f"no room for a replica stub between x = {low:g} and {high:g} um")
     candidates = sorted((tech.snap(low + index * step) for index in range(int((high - low) / step) + 1)),
                         key=lambda x: abs(x - middle))
     for x in candidates:
         if all(abs(x - other) >= CLEAR for other in taken):
             return x
     raise ParameterError(f"no room for a replica stub between x = {low:g} and {high:g} um clear of the pair's stubs")
+
+
+def shifts(limit: float, step: float = 0.05):
+    yield 0.0
+    for index in range(1, int(limit / step) + 1):
+        yield index * step
+        yield -index * step
+
+
+def replica_stubs(row: Row, taken: dict[str, list[float]]) -> list[tuple[float, float]]:
+    """Gate and plate stub positions of each replica unit, clear of what is taken and of each other."""
+    taken = {layer: list(values) for layer, values in taken.items()}
+    found = []
+    for role, placed in row.units:
+        if role == "dummy":
+            continue
+        gate = placed.terminal("G")
+        plate = placed.terminal("D")
+        gate_x = free_x(taken["Metal1"], gate.box[0] + STUB / 2, gate.box[2] - STUB / 2)
+        taken["Metal1"].append(gate_x)
+        plate_x = free_x(taken["Metal3"], plate.box[0] + STUB / 2, plate.box[2] - STUB / 2)
+        taken["Metal3"].append(plate_x)
+        found.append((gate_x, plate_x))
+    return found

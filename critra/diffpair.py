@@ -39,7 +39,8 @@ class Stub:
 class Row:
     """Units of one row placed left to right, dummies at both ends."""
 
-    def __init__(self, cell: db.Cell, unit: Mosfet, pattern: str, dummy: Mosfet | None, y: float, flip: bool, x: float = 0.0):
+    def __init__(self, cell: db.Cell | None, unit: Mosfet, pattern: str, dummy: Mosfet | None, y: float, flip: bool, x: float = 0.0):
+        """With no cell the row is only laid out on paper, to try a position."""
         self.cell = cell
         self.units: list[tuple[str, "object"]] = []
         order = (["dummy"] if dummy else []) + list(pattern) + (["dummy"] if dummy else [])
@@ -48,8 +49,9 @@ class Row:
             x1, y1, x2, y2 = device.bbox()
             # flipping about the x axis puts the gate bar below the diffusion
             trans = db.DCplxTrans(1.0, 0.0, flip, x - x1, y)
-            instance = cell.insert(db.DCellInstArray(device.layout(cell.layout()).cell_index(), trans))
-            instance.set_property(ROLE, role)
+            if cell is not None:
+                instance = cell.insert(db.DCellInstArray(device.layout(cell.layout()).cell_index(), trans))
+                instance.set_property(ROLE, role)
             self.units.append((role, Placed(device, trans)))
             x += (x2 - x1) + UNIT_GAP
         self.right = x - UNIT_GAP
@@ -115,6 +117,8 @@ class DiffPair(Primitive):
     label: str = ""
 
     def check(self) -> None:
+        if not isinstance(self.nf, int) or isinstance(self.nf, bool) or self.nf < 1:
+            raise ParameterError(f"nf {self.nf}: the finger count of each device must be a whole number of at least 1")
         self.unit.check()
         check_pattern(self.pattern, self.nf)
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
@@ -146,7 +150,8 @@ class DiffPair(Primitive):
     def name(self) -> str:
         kind = self.device.removeprefix("sg13_lv_")
         ring = f"_{self.ring}" if self.ring else ""
-        return self.label or f"pair_{kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}_{self.pattern}_d{self.dummies}{ring}"
+        common = "_cs" if self.common_source else ""
+        return self.label or f"pair_{kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}_{self.pattern}_d{self.dummies}{common}{ring}"
 
     # Geometry
 
@@ -250,10 +255,21 @@ class DiffPair(Primitive):
 
         return readback.units(cell)
 
+    def centroid_offset(self) -> float:
+        """A's gate centroid less B's along the row, as the pattern places equal units."""
+        return pattern_offset(self.pattern, self.unit.bbox()[2] - self.unit.bbox()[0] + UNIT_GAP)
+
     def expected(self) -> dict:
         return {"A": {"fingers": self.nf, "w": self.w, "l": self.l},
                 "B": {"fingers": self.nf, "w": self.w, "l": self.l},
                 "dummy_fingers": 2 * self.dummies}
+
+
+def pattern_offset(pattern: str, pitch: float) -> float:
+    """Mean position of the A units less that of the B units, for units pitch apart."""
+    a = [index for index, role in enumerate(pattern) if role == "A"]
+    b = [index for index, role in enumerate(pattern) if role == "B"]
+    return round(pitch * (sum(a) / len(a) - sum(b) / len(b)), 6)
 
 
 def drain_via(cell: db.Cell, drain: Terminal) -> None:

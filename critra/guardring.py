@@ -65,8 +65,9 @@ class GuardRing(Primitive):
 
     @property
     def name(self) -> str:
+        # the place is part of the name, because two rings of one size elsewhere are different cells
         x1, y1, x2, y2 = self.around
-        return self.label or f"{self.kind}_ring_{fmt(x2 - x1)}x{fmt(y2 - y1)}_w{fmt(self.width)}"
+        return self.label or f"{self.kind}_ring_{fmt(x1)}_{fmt(y1)}_{fmt(x2 - x1)}x{fmt(y2 - y1)}_w{fmt(self.width)}_g{fmt(self.gap)}"
 
     @property
     def inner(self) -> tuple[float, float, float, float]:

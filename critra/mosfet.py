@@ -55,8 +55,9 @@ class Mosfet(Primitive):
 
     @property
     def name(self) -> str:
-        kind = "cn" if self.joined else self.device.removeprefix("sg13_lv_")
-        return self.label or f"{kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}"
+        kind = self.device.removeprefix("sg13_lv_")
+        joined = "cn_" if self.joined else ""
+        return self.label or f"{joined}{kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}"
 
     @property
     def total_width(self) -> float:

@@ -91,13 +91,13 @@ def _one_size(boxes: list[db.Box], figure: str, what: str) -> float:
     return _um(values[0])
 
 
-def _device(source: db.Cell | db.Instance, gates: db.Region) -> str:
+def _device(source: db.Cell | db.Instance, gates: db.Region, name: str) -> str:
     implant = _layer_region(source, "pSD") & _layer_region(source, "NWell")
     if (gates - implant).is_empty():
         return "sg13_lv_pmos"
     if (gates & implant).is_empty():
         return "sg13_lv_nmos"
-    raise ReadbackError("some gates lie in pSD and NWell and some do not: the cell mixes n and p devices")
+    raise ReadbackError(f"{name}: some gates lie in pSD and NWell and some do not, so the cell mixes n and p devices")
 
 
 def mosfet(source: db.Cell | db.Instance) -> dict:
@@ -113,7 +113,7 @@ def mosfet(source: db.Cell | db.Instance) -> dict:
         gates.insert(box)
     w = _one_size(boxes, "w", name)
     l = _one_size(boxes, "l", name)
-    return {"fingers": len(boxes), "w": w, "l": l, "w_total": round(w * len(boxes), 6), "device": _device(source, gates)}
+    return {"fingers": len(boxes), "w": w, "l": l, "w_total": round(w * len(boxes), 6), "device": _device(source, gates, name)}
 
 
 # Composites
@@ -361,7 +361,8 @@ def read_gds(path: str | Path, top: str | None = None) -> db.Cell:
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise ReadbackError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
+        detail = (str(error).splitlines() or ["no detail"])[0]
+        raise ReadbackError(f"{path}: not a readable GDS file ({detail})") from None
 
     if top is not None:
         cell = layout.cell(top)

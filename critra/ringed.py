@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .diffpair import pin
 from .guardring import KINDS, GuardRing
-from .primitive import ParameterError, Primitive
+from .primitive import ParameterError, Primitive, fmt
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,7 +35,7 @@ class Ringed(Primitive):
 
     @property
     def name(self) -> str:
-        return self.label or f"{self.inner.name}_{self.kind}"
+        return self.label or f"{self.inner.name}_{self.kind}_w{fmt(self.width)}_g{fmt(self.gap)}"
 
     @property
     def ports(self) -> tuple[str, ...]:

@@ -78,12 +78,11 @@ class ViaStack(Primitive):
         for field, value in (("width", self.width), ("height", self.height)):
             if value < least - 1e-9:
                 raise ParameterError(f"{field} {value:g} um: below the least {least:g} um that {reason} needs")
-        for name in self.layers:
-            area = self._conductor(name)["area"]
-            if self.width * self.height < area - 1e-9:
-                need = tech.snap_up(area / self.height)
-                raise ParameterError(f"width {self.width:g} um: {name} of {self.width:g} by {self.height:g} um is below its "
-                                     f"least area of {area:g} um2; at this height the width must be at least {need:g} um")
+        area, name = max((self._conductor(name)["area"], name) for name in self.layers)
+        if self.width * self.height < area - 1e-9:
+            need = tech.snap_up(area / self.height)
+            raise ParameterError(f"width {self.width:g} um: {name} of {self.width:g} by {self.height:g} um is below its "
+                                 f"least area of {area:g} um2, so at this height the width must be at least {need:g} um")
 
     @property
     def name(self) -> str:

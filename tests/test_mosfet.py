@@ -1,15 +1,9 @@
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
-import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
-from critra import draw, readback, tech
-from critra.guardring import GuardRing
+import kitdrc
+from critra import readback, tech
 from critra.mosfet import Mosfet
 from critra.primitive import ParameterError
 
@@ -83,62 +77,16 @@ DRC_CASES = [
     (Mosfet(device="sg13_lv_pmos", w=0.3, nf=1), "ntap"),
     (Mosfet(device="sg13_lv_pmos", w=1.0, nf=4), "ntap"),
 ]
-PITCH = 30.0
-
-
-def control_box() -> tuple[float, float, float, float]:
-    """A Metal1 strip one grid step narrower than M1.a, past the last case."""
-    x = PITCH * len(DRC_CASES)
-    return (x, 0.0, x + tech.rule("M1_a") - tech.rule("grid"), 2.0)
-
-
-def drc_items(path: Path, top: str, run_dir: Path) -> list[tuple[str, str, db.DBox]]:
-    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    assert deck.is_file(), f"the kit's DRC runner {deck} is missing"
-    command = [sys.executable, str(deck), f"--path={path}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density", "--mp=1"]
-    run = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    reports = sorted(run_dir.glob("*_full.lyrdb"))
-    assert len(reports) == 1, f"no merged DRC report in {run_dir}:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}"
-
-    report = rdb.ReportDatabase("drc")
-    report.load(str(reports[0]))
-    assert sum(1 for _ in report.each_category()) > 0, "the DRC report holds no rule categories"
-    items = []
-    for item in report.each_item():
-        category = report.category_by_id(item.category_id()).name()
-        cell = report.cell_by_id(item.cell_id()).name()
-        box = db.DBox()
-        for value in item.each_value():
-            for kind in ("box", "polygon", "edge_pair", "edge"):
-                if getattr(value, f"is_{kind}")():
-                    box += getattr(value, kind)().bbox()
-        items.append((category, cell, box))
-    return items
 
 
 @pytest.fixture(scope="module")
 def drc_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("mosfet_drc")
-    layout = tech.new_layout()
-    top = layout.create_cell("mosfet_drc")
-    for index, (device, kind) in enumerate(DRC_CASES):
-        case = layout.create_cell(f"case_{index}")
-        placed = device.place(case)
-        GuardRing(around=placed, kind=kind).place(case)
-        top.insert(db.DCellInstArray(case.cell_index(), db.DTrans(PITCH * index, 0.0)))
-    draw.rect(top, "Metal1", *control_box())
-    gds = folder / "mosfet_drc.gds"
-    layout.write(str(gds))
-    return drc_items(gds, top.name, folder / "run")
+    return kitdrc.Run("mosfet_drc", DRC_CASES, tmp_path_factory.mktemp("mosfet_drc"))
 
 
 def test_drc_flags_the_control(drc_run):
-    control = db.DBox(*control_box()).enlarged(tech.rule("grid"))
-    flagged = [item for item in drc_run if item[0] == "M1.a" and item[2].inside(control)]
-    assert flagged, "the kit's deck did not flag the narrow Metal1 control, so it did not check this layout"
+    drc_run.assert_control_flagged()
 
 
 def test_drc_clean(drc_run):
-    control = db.DBox(*control_box()).enlarged(tech.rule("grid"))
-    violations = [item for item in drc_run if not (item[0] == "M1.a" and item[2].inside(control))]
-    assert not violations, "DRC violations: " + "; ".join(f"{rule} in {cell} at {box}" for rule, cell, box in violations)
+    drc_run.assert_clean()

@@ -137,3 +137,30 @@ def test_fingers_and_width_past_their_limits():
         overlap.estimate(model, 0, 16, 2.8, -0.65)
     with pytest.raises(overlap.ModelError, match="width"):
         overlap.estimate(model, 32, 16, 0.0, -0.65)
+
+
+# core testbench guards, each just past its limit
+
+def bench_with(edit: tuple[str, str]) -> str:
+    text = (ROOT / "design" / "lna" / "core.sp").read_text()
+    assert edit[0] in text, f"the core testbench has no {edit[0]!r}"
+    return text.replace(*edit)
+
+
+@pytest.mark.parametrize("edit, message", [
+    ((".param vg = 0.547", ".param vg = 0.46"), None),
+    ((".param vg = 0.547", ".param vg = 0.45"), "under 0.5 mA"),
+    (("ac lin 1 5.8e9 5.8e9", "ac lin 1 5.80001e9 5.80001e9"), "did not run at 5.8 GHz"),
+    (("ac lin 1 5.8e9 5.8e9", "ac lin 1 5.8e9 5.8e9\nac lin 1 2.9e9 2.9e9"), "did not run at 5.8 GHz"),
+    (("ac lin 1 5.8e9 5.8e9", "* no ac"), "did not run at 5.8 GHz"),
+    (("Vda da 0 dc {vdd} ac 1", "Vda da 0 dc {vdd} ac 0"), "no capacitive part"),
+])
+def test_bench_guards(run_folder, edit, message):
+    cn_study = study()
+    _, tt = bias()
+    cell = cn_study.cell_netlist(16, "pre_layout=1")
+    if message is None:
+        assert len(cn_study.run(run_folder / "core", tt, cell, bench_with(edit))["cn_ratio"]) == 2
+    else:
+        with pytest.raises(cn_study.StudyError, match=message):
+            cn_study.run(run_folder / "core", tt, cell, bench_with(edit))

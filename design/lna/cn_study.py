@@ -77,17 +77,17 @@ def header(corner: dict) -> str:
     ]) + "\n"
 
 
-def deck(corner: dict) -> str:
-    title, _, body = DECK.read_text().partition("\n")
+def deck(corner: dict, testbench: str | None = None) -> str:
+    title, _, body = (testbench if testbench is not None else DECK.read_text()).partition("\n")
     return f"{title}\n{header(corner)}{body}"
 
 
-def run(folder: Path, corner: dict, cell: str) -> dict:
-    """One ngspice run of the core testbench in its own folder; every figure it printed."""
+def run(folder: Path, corner: dict, cell: str, testbench: str | None = None) -> dict:
+    """One ngspice run of the core testbench (or of the text given) in its own folder; every figure it printed."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "cell.spice").write_text(cell)
-    (folder / "core.sp").write_text(deck(corner))
+    (folder / "core.sp").write_text(deck(corner, testbench))
 
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:

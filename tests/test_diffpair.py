@@ -1,0 +1,100 @@
+import klayout.db as db
+import pytest
+
+from critra import checks, readback, tech
+from critra.diffpair import DiffPair
+from critra.primitive import ParameterError
+
+SETS = [
+    dict(w=0.3, nf=1, pattern="AB", dummies=0, ring=""),
+    dict(w=2.0, nf=16, pattern="ABBA", dummies=2, ring="ptap"),
+    dict(w=1.0, nf=12, pattern="ABABBABA", dummies=1, ring="ptap", common_source=True),
+    dict(w=1.0, nf=4, pattern="AABB", dummies=1, ring="ntap", device="sg13_lv_pmos"),
+]
+
+
+def built(pair: DiffPair) -> db.Cell:
+    layout = tech.new_layout()
+    return pair.layout(layout)
+
+
+@pytest.mark.parametrize("fields", SETS)
+def test_readback_equals_parameters(fields):
+    pair = DiffPair(**fields)
+    cell = built(pair)
+    measured = readback.units(cell)
+    assert measured["A"]["fingers"] == pair.nf
+    assert measured["B"]["fingers"] == pair.nf
+    assert measured["dummy"]["fingers"] == 2 * pair.dummies
+    assert measured["A"]["w"] == pytest.approx(pair.w)
+    assert measured["A"]["l"] == pytest.approx(pair.l)
+    checks.check(pair, cell)
+
+
+def test_common_centroid_patterns_agree_in_both_axes():
+    for pattern in ("ABBA", "ABBAABBA", "BAAB"):
+        measured = readback.units(built(DiffPair(w=1.0, nf=8, pattern=pattern)))
+        assert measured["A"]["centroid"] == pytest.approx(measured["B"]["centroid"], abs=1e-6)
+
+
+def test_pattern_offsets():
+    assert DiffPair(w=1.0, nf=8, pattern="ABBA").centroid_offset() == 0
+    pitch = 3.0
+    from critra.diffpair import pattern_offset
+
+    assert pattern_offset("AABB", pitch) == pytest.approx(-2 * pitch)
+    assert pattern_offset("BBAA", pitch) == pytest.approx(2 * pitch)
+    assert pattern_offset("AB", pitch) == pytest.approx(-pitch)
+
+
+@pytest.mark.parametrize("pattern", ["ABBA", "AABB"])
+@pytest.mark.parametrize("step", [5, -5])
+def test_unit_moved_by_one_grid_step_fails(pattern, step):
+    pair = DiffPair(w=1.0, nf=8, pattern=pattern, dummies=0, ring="")
+    cell = built(pair)
+    first = next(instance for instance in cell.each_inst() if instance.property(1) == "A")
+    first.transform(db.Trans(db.Vector(step, 0)))
+    with pytest.raises(readback.ReadbackError, match="centroid x"):
+        checks.check(pair, cell)
+
+
+def test_unit_moved_up_one_grid_step_fails():
+    pair = DiffPair(w=1.0, nf=8, pattern="ABBA", dummies=0, ring="")
+    cell = built(pair)
+    first = next(instance for instance in cell.each_inst() if instance.property(1) == "B")
+    first.transform(db.Trans(db.Vector(0, 5)))
+    with pytest.raises(readback.ReadbackError, match="centroid y"):
+        checks.check(pair, cell)
+
+
+def test_spice_has_both_devices_with_total_width():
+    text = DiffPair(w=2.0, nf=16, pattern="ABBA", dummies=2, ring="ptap", label="pair").to_spice()
+    assert text.splitlines()[0] == ".subckt pair ga gb da db sa sb VSS"
+    assert "XMA da ga sa VSS sg13_lv_nmos w=32u l=0.13u ng=16" in text
+    assert "XMB db gb sb VSS sg13_lv_nmos w=32u l=0.13u ng=16" in text
+    assert " m=" not in text
+
+
+def test_every_port_is_labelled_in_the_top_cell():
+    pair = DiffPair(w=2.0, nf=16, pattern="ABBA", dummies=2, ring="ptap")
+    cell = built(pair)
+    texts = set()
+    for layer_index in cell.layout().layer_indexes():
+        for shape in cell.shapes(layer_index).each(db.Shapes.STexts):
+            texts.add(shape.text_string)
+    assert texts == set(pair.ports)
+
+
+@pytest.mark.parametrize("fields, parameter", [
+    (dict(pattern="ABA"), "pattern"),
+    (dict(pattern="ABCD"), "pattern"),
+    (dict(pattern="ABBA", nf=3), "pattern"),
+    (dict(nf=0), "nf"),
+    (dict(w=0.1), "w"),
+    (dict(device="nokit_nmos"), "device"),
+    (dict(ring="nokit"), "ring"),
+    (dict(dummies=-1), "dummies"),
+])
+def test_bad_input_names_the_parameter(fields, parameter):
+    with pytest.raises(ParameterError, match=f"^{parameter} "):
+        DiffPair(**{**dict(w=2.0, nf=16), **fields}).check()
