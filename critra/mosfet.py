@@ -16,6 +16,15 @@ def _limits(device: str) -> tuple[float, float]:
     return tech.micron(limits[f"{prefix}_minW"]), tech.micron(limits[f"{prefix}_minL"])
 
 
+def widened(left: float, right: float, low: float, high: float, area: float) -> tuple[float, float, float, float]:
+    """A horizontal strap, lengthened about its centre to the least metal area."""
+    need = tech.snap_up(area / (high - low))
+    if right - left < need:
+        grow = tech.snap_up((need - (right - left)) / 2)
+        left, right = left - grow, right + grow
+    return (round(left, 6), round(low, 6), round(right, 6), round(high, 6))
+
+
 @dataclasses.dataclass(frozen=True)
 class Mosfet(Primitive):
     """Fingers side by side in x, gates joined by a contacted poly bar above the diffusion.
@@ -154,24 +163,14 @@ class Mosfet(Primitive):
         reach = tech.rule("Cnt_a") / 2 + tech.rule("M1_c1")
         left = self.gate_x(0) + self.l / 2 - reach
         right = self.gate_x(self.nf - 1) + self.l / 2 + reach
-        low, high = self.gate_metal
-        need = tech.snap_up(tech.rule("M1_d") / (high - low))
-        if right - left < need:
-            grow = tech.snap_up((need - (right - left)) / 2)
-            left, right = left - grow, right + grow
-        return (round(left, 6), round(low, 6), round(right, 6), round(high, 6))
+        return widened(left, right, *self.gate_metal, tech.rule("M1_d"))
 
     def drain_box(self) -> tuple[float, float, float, float]:
         """Metal2 strap over the drain columns, lengthened where it would fall under the least area."""
         half = self.column_width / 2
         drains = [column for column in range(self.nf + 1) if self.joined or not self.is_source(column)]
         left, right = self.column_x(drains[0]) - half, self.column_x(drains[-1]) + half
-        low, high = self.drain_strap
-        need = tech.snap_up(tech.rule("Mn_d") / (high - low))
-        if right - left < need:
-            grow = tech.snap_up((need - (right - left)) / 2)
-            left, right = left - grow, right + grow
-        return (round(left, 6), round(low, 6), round(right, 6), round(high, 6))
+        return widened(left, right, *self.drain_strap, tech.rule("Mn_d"))
 
     def is_source(self, column: int) -> bool:
         return column % 2 == 0

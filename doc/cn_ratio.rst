@@ -85,9 +85,9 @@ Recommended count
 
 We recommend 16 replica fingers, the present value in the sizes file. It gives 0.998 to 1.000 in the split form that the extraction will simulate and 1.014 to 1.024 in the other two. One finger moves the ratio by about 0.062, so 15 or 17 would leave only 0.02 to 0.04 of margin on one side. With 16 fingers, the extracted wiring can add about 4 fF (10 % of Cgd) between a drain and the opposite gate, or between a drain and its own gate, before the row fails.
 
-The first drawn layout of the core was extracted by ``signoff sim`` and run through the same testbench. The extracted netlist writes every finger as its own device with ``pre_layout=0``, as the split form assumed, and adds wiring of 3.43 fF from da to ga and 2.42 fF from da to gb (3.17 fF from db to gb and 2.63 fF from db to ga). The wiring lowers the ratio slightly and makes the two sides differ by 0.01.
+The drawn layout of the core (``make cells``) was extracted by Magic inside ``signoff run signoff/primitives.toml`` and run through the same testbench at every corner, which printed the values below. The extracted netlist writes every finger as its own device with ``pre_layout=0``, as the split form assumed, and adds wiring of 3.43 fF from da to ga and 2.42 fF from da to gb (3.17 fF from db to gb and 2.63 fF from db to ga). The wiring lowers the ratio slightly and makes the two sides differ by 0.01.
 
-.. list-table:: cn_ratio on the first extracted layout, 16 replica fingers
+.. list-table:: cn_ratio on the extracted layout, 16 replica fingers
    :header-rows: 1
 
    * - corner

@@ -98,3 +98,14 @@ def test_every_port_is_labelled_in_the_top_cell():
 def test_bad_input_names_the_parameter(fields, parameter):
     with pytest.raises(ParameterError, match=f"^{parameter} "):
         DiffPair(**{**dict(w=2.0, nf=16), **fields}).check()
+
+
+def test_split_and_common_source_pairs_are_two_cells():
+    layout = tech.new_layout()
+    top = layout.create_cell("pairs")
+    split = DiffPair(w=1.0, nf=4, pattern="ABBA", ring="")
+    common = DiffPair(w=1.0, nf=4, pattern="ABBA", ring="", common_source=True)
+    split.place(top)
+    common.place(top, (40.0, 0.0))
+    assert split.name != common.name
+    assert "s" in common.ports and "sa" in split.ports

@@ -104,3 +104,15 @@ def test_unknown_kind_fails():
 def test_width_below_contact_fails(width):
     with pytest.raises(ParameterError, match=rf"^width {width:g} um.*0\.3 um"):
         GuardRing(width=width).check()
+
+
+def test_rings_of_one_size_at_two_places_are_two_cells():
+    layout = tech.new_layout()
+    top = layout.create_cell("two_rings")
+    first = GuardRing(around=(0.0, 0.0, 4.0, 3.0), kind="ptap")
+    second = GuardRing(around=(20.0, 0.0, 24.0, 3.0), kind="ptap")
+    first.place(top)
+    second.place(top)
+    assert first.name != second.name
+    for ring in (first, second):
+        assert readback.ring(top, "ptap", ring.around)["closed"]

@@ -17,7 +17,7 @@ The tests and the sign-off run with
 make test
 ```
 
-This runs pytest, builds the cells and then `signoff run signoff/primitives.toml`. The target fails unless the last line printed by `signoff` is `SIGNOFF PASS`. An open or partial verdict counts as a failure here, even though `signoff` itself exits with 0 for both.
+This runs pytest, builds the cells and then `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` from `signoff` means signed off, so the target fails on any other verdict. An open or partial verdict counts as a failure here, even though `signoff` itself exits with 0 for both.
 
 The project needs these tools on the machine:
 
