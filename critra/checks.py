@@ -2,10 +2,10 @@
 
 import klayout.db as db
 
-from . import readback, tech
+from . import readback
 from .capreplica import CapReplica
 from .core import LnaCore
-from .diffpair import UNIT_GAP, DiffPair, pattern_offset
+from .diffpair import DiffPair, row_offset
 from .guardring import GuardRing
 from .mosfet import Mosfet
 from .ringed import Ringed
@@ -21,15 +21,7 @@ def _pair(measured: dict, fingers: int, w: float, l: float, dummy_fingers: int, 
     expected = {"A": {"fingers": fingers, "w": w, "l": l}, "B": {"fingers": fingers, "w": w, "l": l},
                 "dummy": {"fingers": dummy_fingers}}
     readback.compare(expected, measured)
-    if offset == 0:
-        readback.centroid_match(measured)
-        return
-    (ax, ay), (bx, by) = measured["A"]["centroid"], measured["B"]["centroid"]
-    limit = tech.DBU
-    if abs((ax - bx) - offset) > limit:
-        raise readback.ReadbackError(f"centroid x: A lies {ax - bx:.4f} um from B, the pattern puts it {offset:.4f} um")
-    if abs(ay - by) > limit:
-        raise readback.ReadbackError(f"centroid y: A at {ay:.4f} um, B at {by:.4f} um")
+    readback.centroid_match(measured, offset=offset)
 
 
 def _ring(cell: db.Cell, kind: str, around) -> None:
@@ -58,8 +50,7 @@ def check(primitive, cell: db.Cell) -> None:
         replicas = cell.layout().cell(f"{primitive.name}_cn")
         if replicas is None:
             raise readback.ReadbackError(f"{primitive.name}: the replica row {primitive.name}_cn is missing")
-        unit = primitive.replica_unit
-        offset = pattern_offset(primitive.pattern, unit.bbox()[2] - unit.bbox()[0] + UNIT_GAP)
+        offset = row_offset(primitive.replica_unit, primitive.pattern)
         _pair(readback.units(replicas), primitive.cn_fingers, m1.w, m1.l, 2 * primitive.dummies, offset)
         _ring(cell, "ptap", _units_box(cell))
     elif isinstance(primitive, ViaStack):

@@ -256,13 +256,7 @@ class DiffPair(Primitive):
         return readback.units(cell)
 
     def centroid_offset(self) -> float:
-        """A's gate centroid less B's along the row, as the pattern places equal units."""
-        return pattern_offset(self.pattern, self.unit.bbox()[2] - self.unit.bbox()[0] + UNIT_GAP)
-
-    def expected(self) -> dict:
-        return {"A": {"fingers": self.nf, "w": self.w, "l": self.l},
-                "B": {"fingers": self.nf, "w": self.w, "l": self.l},
-                "dummy_fingers": 2 * self.dummies}
+        return row_offset(self.unit, self.pattern)
 
 
 def pattern_offset(pattern: str, pitch: float) -> float:
@@ -270,6 +264,11 @@ def pattern_offset(pattern: str, pitch: float) -> float:
     a = [index for index, role in enumerate(pattern) if role == "A"]
     b = [index for index, role in enumerate(pattern) if role == "B"]
     return round(pitch * (sum(a) / len(a) - sum(b) / len(b)), 6)
+
+
+def row_offset(unit: Mosfet, pattern: str) -> float:
+    """A's gate centroid less B's along a row of equal units, as Row places them."""
+    return pattern_offset(pattern, unit.bbox()[2] - unit.bbox()[0] + UNIT_GAP)
 
 
 def drain_via(cell: db.Cell, drain: Terminal) -> None:

@@ -155,7 +155,6 @@ def units(cell: db.Cell) -> dict:
             entry["l"] = _one_size(boxes, "l", f"{cell.name} role {role}")
             entry["centroid"] = _centroid(boxes)
         measured[role] = entry
-    measured["dummy_fingers"] = measured["dummy"]["fingers"]
     return measured
 
 
@@ -336,17 +335,18 @@ def compare(expected: dict, measured: dict, tolerance: float | None = None) -> N
         raise ReadbackError(message)
 
 
-def centroid_match(measured: dict, tolerance: float | None = None) -> None:
-    """A and B centroids of a units() measurement must agree in x and in y."""
+def centroid_match(measured: dict, tolerance: float | None = None, offset: float = 0.0) -> None:
+    """A's centroid of a units() measurement must lie offset um from B's along x (zero for a common centroid) and level in y."""
     limit = _tolerance(tolerance, tech.DBU)
     try:
         a, b = measured["A"]["centroid"], measured["B"]["centroid"]
     except (KeyError, TypeError):
         raise ReadbackError("centroid: the measurement holds no centroid for A and for B") from None
-    for axis, value_a, value_b in zip(("x", "y"), a, b):
-        if abs(value_a - value_b) > limit:
+    for axis, value_a, value_b, meant in zip(("x", "y"), a, b, (offset, 0.0)):
+        if abs(value_a - value_b - meant) > limit:
+            where = f", the pattern puts A {meant:.4f} um from B" if meant else ""
             raise ReadbackError(f"centroid {axis}: A at {value_a:.4f} um, B at {value_b:.4f} um, "
-                                f"{abs(value_a - value_b) * 1000:.1f} nm apart (tolerance {limit * 1000:g} nm)")
+                                f"{abs(value_a - value_b) * 1000:.1f} nm apart{where} (tolerance {limit * 1000:g} nm)")
 
 
 # Files

@@ -129,7 +129,6 @@ def test_units_count_dummies():
     measured = readback.units(composite("ABBA", Mosfet(w=2.8, nf=4), Mosfet(w=2.8, nf=2, joined=True)))
     assert measured["dummy"]["fingers"] == 4
     assert measured["dummy"]["units"] == 2
-    assert measured["dummy_fingers"] == 4
     assert measured["A"]["units"] == 2
 
 
@@ -220,3 +219,13 @@ def test_no_top_cell_fails(tmp_path):
     tech.new_layout().write(str(path))
     with pytest.raises(ReadbackError, match="0 top cells"):
         readback.read_gds(path)
+
+
+@pytest.mark.parametrize("offset", [-3.0, 3.0])
+def test_centroid_at_the_pattern_offset(offset):
+    measured = {"A": {"centroid": (10.0 + offset, 1.5)}, "B": {"centroid": (10.0, 1.5)}}
+    readback.centroid_match(measured, offset=offset)
+    with pytest.raises(ReadbackError, match="^centroid x:"):
+        readback.centroid_match(measured, offset=-offset)
+    with pytest.raises(ReadbackError, match="^centroid x:"):
+        readback.centroid_match(measured, offset=offset + GRID)
