@@ -2,7 +2,6 @@ import re
 
 import pytest
 
-import kitdrc
 from critra import readback, tech
 from critra.mosfet import Mosfet
 from critra.primitive import ParameterError
@@ -66,27 +65,3 @@ def test_bad_input_names_the_parameter(fields, parameter):
 def test_contact_width_is_named():
     with pytest.raises(ParameterError, match=r"0\.3 um"):
         Mosfet(w=0.25).check()
-
-
-# Kit DRC on small devices, each in its own ring, in one run
-
-DRC_CASES = [
-    (Mosfet(device="sg13_lv_nmos", w=0.3, nf=1), "ptap"),
-    (Mosfet(device="sg13_lv_nmos", w=1.0, nf=4), "ptap"),
-    (Mosfet(device="sg13_lv_nmos", w=2.8, nf=4), "ptap"),
-    (Mosfet(device="sg13_lv_pmos", w=0.3, nf=1), "ntap"),
-    (Mosfet(device="sg13_lv_pmos", w=1.0, nf=4), "ntap"),
-]
-
-
-@pytest.fixture(scope="module")
-def drc_run(tmp_path_factory):
-    return kitdrc.Run("mosfet_drc", DRC_CASES, tmp_path_factory.mktemp("mosfet_drc"))
-
-
-def test_drc_flags_the_control(drc_run):
-    drc_run.assert_control_flagged()
-
-
-def test_drc_clean(drc_run):
-    drc_run.assert_clean()

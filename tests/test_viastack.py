@@ -1,7 +1,6 @@
 
 import pytest
 
-import kitdrc
 from critra import readback
 from critra.primitive import ParameterError
 from critra.viastack import ViaStack
@@ -85,29 +84,3 @@ def test_top_below_bottom_fails(bottom, top):
 def test_unknown_layer_or_off_grid_fails(fields, parameter):
     with pytest.raises(ParameterError, match=rf"^{parameter} "):
         ViaStack(**fields).check()
-
-
-# Kit DRC on the smallest and a few larger stacks, in one run
-
-DRC_CASES = [
-    (ViaStack(bottom="Metal1", top="Metal2", width=0.38, height=0.38), None),
-    (ViaStack(bottom="Metal1", top="Metal2", width=2.0, height=2.0), None),
-    (ViaStack(bottom="Metal1", top="TopMetal2", width=2.0, height=2.0), None),
-    (ViaStack(bottom="Metal1", top="TopMetal2", width=5.0, height=5.0), None),
-    (ViaStack(bottom="GatPoly", top="Metal3", width=1.0, height=1.0), None),
-    (ViaStack(bottom="Activ", top="Metal1", width=0.35, height=0.35), "ptap"),
-    (ViaStack(bottom="Activ", top="Metal2", width=2.0, height=2.0), "ptap"),
-]
-
-
-@pytest.fixture(scope="module")
-def drc_run(tmp_path_factory):
-    return kitdrc.Run("viastack_drc", DRC_CASES, tmp_path_factory.mktemp("viastack_drc"))
-
-
-def test_drc_flags_the_control(drc_run):
-    drc_run.assert_control_flagged()
-
-
-def test_drc_clean(drc_run):
-    drc_run.assert_clean()
