@@ -1,9 +1,7 @@
-# critra: install, cell build, tests and sign-off
+# critra: venv, cell build, tests and sign-off
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
-
-PYTHON ?= python3
 
 # ngspice loads the IHP models through $PDK, and the machine's default is another kit
 export PDK := ihp-sg13g2
@@ -12,29 +10,56 @@ export PDK := ihp-sg13g2
 INDIRECT = iniconfig==2.3.1 packaging==26.4 pandas==3.1.2 pluggy==1.7.0 pygments==2.21.0 \
 	python-dateutil==4.0.0 scipy==1.17.1 typing-extensions==4.16.0 tzdata==2026.6
 
-# Scripts folder of PYTHON. It holds critra and goes first on PATH for signoff, because
-# bench scripts call python3 and must get the interpreter that holds scikit-rf.
-SCRIPTS = $(or $(shell $(PYTHON) -c 'import sysconfig; print(sysconfig.get_path("scripts"))'),$(error $(PYTHON) does not run))
-CRITRA = $(SCRIPTS)/critra
+CONFIGS = signoff/primitives.toml
+
+VENV = build/venv
+INSTALLED = $(VENV)/.installed
+PYTHON = $(VENV)/bin/python
+CRITRA = $(VENV)/bin/critra
+
+# The venv goes first on PATH for pytest and signoff, because bench scripts and fault
+# commands call python3 and must get the interpreter that holds scikit-rf.
+VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 .PHONY: install cells test clean
 
-install:
-	$(PYTHON) -m pip install -e '.[test]' $(INDIRECT)
+install: $(INSTALLED)
 
-cells:
+# We take $PYTHON_EXE first and try every candidate by running it, because CI's HOME is empty
+# and a pyenv shim found on PATH may then fail to find its versions.
+$(INSTALLED): pyproject.toml Makefile
+	@if [[ ! -x $(PYTHON) ]]; then \
+		base=""; \
+		for candidate in $${PYTHON_EXE:-} $$(type -ap python3.11 python3); do \
+			if "$$candidate" -c 'import ensurepip, sys, venv; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null; then \
+				base=$$candidate; \
+				break; \
+			fi; \
+		done; \
+		if [[ -z "$$base" ]]; then echo "no Python 3.11 interpreter found" >&2; exit 1; fi; \
+		echo "venv from $$base"; \
+		mkdir -p build; \
+		"$$base" -m venv $(VENV); \
+	fi
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_NO_INPUT=1 $(PYTHON) -m pip install -e '.[test]' $(INDIRECT)
+	touch $@
+
+cells: $(INSTALLED)
 	$(CRITRA) build cells/*.toml -o build/cells
 
 # signoff exits 0 on OPEN and PARTIAL, so only its last line tells a pass
-test:
-	$(PYTHON) -m pytest
+test: $(INSTALLED)
+	$(VENV_PATH) $(PYTHON) -m pytest
 	$(MAKE) cells
-	mkdir -p build
-	PATH="$(SCRIPTS):$$PATH" signoff run signoff/primitives.toml | tee build/primitives.signoff.log
-	verdict=$$(tail -n 1 build/primitives.signoff.log); \
-	if [[ "$$verdict" != "SIGNOFF PASS" && "$$verdict" != "SIGNOFF PASS "* ]]; then echo "primitives not signed off: $$verdict" >&2; exit 1; fi
+	for config in $(CONFIGS); do \
+		name=$$(basename "$$config" .toml); \
+		log=build/$$name.signoff.log; \
+		$(VENV_PATH) signoff run "$$config" | tee "$$log"; \
+		verdict=$$(tail -n 1 "$$log"); \
+		if [[ "$$verdict" != "SIGNOFF PASS" && "$$verdict" != "SIGNOFF PASS "* ]]; then echo "$$name not signed off: $$verdict" >&2; exit 1; fi; \
+	done
 
-# the CI venv under build/ is kept
+# the venv under build/ is kept
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 	rm -rf .pytest_cache critra.egg-info

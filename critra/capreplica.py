@@ -34,6 +34,10 @@ class CapReplica(Primitive):
         return Mosfet(device=self.like.device, w=self.like.w, l=self.like.l, nf=self.fingers, joined=True, label=self.label)
 
     @property
+    def device_kind(self) -> str:
+        return self.like.device
+
+    @property
     def name(self) -> str:
         return self.device.name
 

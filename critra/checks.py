@@ -16,16 +16,20 @@ def _device_figures(device: Mosfet) -> dict:
     return {"fingers": device.nf, "w": device.w, "l": device.l, "device": device.device}
 
 
-def _pair(measured: dict, fingers: int, w: float, l: float, dummy_fingers: int, offset: float) -> None:
-    """Devices as drawn, and A's centroid where the pattern puts it relative to B's (on it, for a common centroid)."""
-    expected = {"A": {"fingers": fingers, "w": w, "l": l}, "B": {"fingers": fingers, "w": w, "l": l},
-                "dummy": {"fingers": dummy_fingers}}
+def _row(measured: dict, kind: str, pattern: str, fingers: int, device: Mosfet, dummies: int, offset: float) -> None:
+    """One row as drawn: its kind, the order of A and B by wiring, the devices, the dummies at each end, and the centroids."""
+    figures = {"fingers": fingers, "w": device.w, "l": device.l, "device": device.device}
+    expected = {"kind": kind, "pattern": pattern, "A": figures, "B": figures,
+                "dummy": {"fingers": 2 * dummies, "left": dummies, "right": dummies}}
+    if dummies:
+        expected["dummy"]["device"] = device.device
     readback.compare(expected, measured)
     readback.centroid_match(measured, offset=offset)
 
 
-def _ring(cell: db.Cell, kind: str, around) -> None:
-    found = readback.ring(cell, kind, around)
+def _ring(cell: db.Cell, kind: str, width: float = 0.5, around=None) -> None:
+    pitch = GuardRing(kind=kind, width=width).contact_pitch
+    found = readback.ring(cell, kind, around, pitch)
     if not found["closed"]:
         raise readback.ReadbackError(f"ring: {found['reason']}")
 
@@ -33,26 +37,29 @@ def _ring(cell: db.Cell, kind: str, around) -> None:
 def check(primitive, cell: db.Cell) -> None:
     """Read the cell back and raise ReadbackError naming the first figure that differs."""
     if isinstance(primitive, Ringed):
-        inner = cell.layout().cell(primitive.inner.name)
-        check(primitive.inner, inner)
-        _ring(cell, primitive.kind, primitive.inner.bbox())
+        check(primitive.inner, cell)
+        if primitive.kind:
+            _ring(cell, primitive.kind, primitive.width)
     elif isinstance(primitive, CapReplica):
         readback.compare(_device_figures(primitive.device), readback.mosfet(cell))
     elif isinstance(primitive, Mosfet):
         readback.compare(_device_figures(primitive), readback.mosfet(cell))
     elif isinstance(primitive, DiffPair):
-        _pair(readback.units(cell), primitive.nf, primitive.w, primitive.l, 2 * primitive.dummies, primitive.centroid_offset())
+        rows = readback.rows(cell)
+        if len(rows) != 1:
+            raise readback.ReadbackError(f"rows: expected the pair's one row, measured {len(rows)}")
+        _row(rows[0], "pair", primitive.pattern, primitive.nf, primitive.unit, primitive.dummies, primitive.centroid_offset())
         if primitive.ring:
-            _ring(cell, primitive.ring, _units_box(cell))
+            _ring(cell, primitive.ring)
     elif isinstance(primitive, LnaCore):
-        m1 = primitive.m1
-        _pair(readback.units(cell), m1.nf, m1.w, m1.l, 2 * primitive.dummies, primitive.pair.centroid_offset())
-        replicas = cell.layout().cell(f"{primitive.name}_cn")
-        if replicas is None:
-            raise readback.ReadbackError(f"{primitive.name}: the replica row {primitive.name}_cn is missing")
+        rows = readback.rows(cell)
+        if [row["kind"] for row in rows] != ["pair", "replica"]:
+            raise readback.ReadbackError(f"rows: expected the pair below the replicas, measured {[row['kind'] for row in rows]}")
+        pair, replicas = rows
+        _row(pair, "pair", primitive.pattern, primitive.m1.nf, primitive.m1, primitive.dummies, primitive.pair.centroid_offset())
         offset = row_offset(primitive.replica_unit, primitive.pattern)
-        _pair(readback.units(replicas), primitive.cn_fingers, m1.w, m1.l, 2 * primitive.dummies, offset)
-        _ring(cell, "ptap", _units_box(cell))
+        _row(replicas, "replica", primitive.pattern, primitive.cn_fingers, primitive.m1, primitive.dummies, offset)
+        _ring(cell, "ptap")
     elif isinstance(primitive, ViaStack):
         measured = readback.stack(cell)
         readback.compare({"layers": tuple(primitive.layers)}, measured)
@@ -60,15 +67,6 @@ def check(primitive, cell: db.Cell) -> None:
         if empty:
             raise readback.ReadbackError(f"cuts: no {', '.join(empty)} between the stack's metals")
     elif isinstance(primitive, GuardRing):
-        _ring(cell, primitive.kind, primitive.around)
+        _ring(cell, primitive.kind, primitive.width, primitive.around)
     else:
         raise readback.ReadbackError(f"{type(primitive).__name__}: no read-back check for this primitive")
-
-
-def _units_box(cell: db.Cell) -> tuple[float, float, float, float]:
-    """Box around every device unit below the cell: what its ring must enclose."""
-    box = db.DBox()
-    for instance in cell.each_inst():
-        if instance.property(readback.ROLE_KEY) is not None or instance.cell.name.endswith("_cn"):
-            box += instance.dbbox()
-    return (box.left, box.bottom, box.right, box.top)

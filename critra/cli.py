@@ -1,6 +1,7 @@
 """critra command line: draw a primitive and write its GDS and SPICE views."""
 
 import argparse
+import dataclasses
 import sys
 import tomllib
 from pathlib import Path
@@ -17,16 +18,29 @@ from .tech import TechError
 from .viastack import ViaStack
 
 
-def ringed(primitive, ring: str | None, label: str):
-    if ring:
-        return Ringed(inner=primitive, kind=ring, label=label)
-    return dataclass_with_label(primitive, label)
+WIRES = ("a via stack", "a bare guard ring")
+
+
+def ring_kind(values: dict) -> str:
+    """The guard ring a cell asks for: ptap, ntap, or none."""
+    ring = values.get("ring") or ""
+    return "" if ring == "none" else str(ring)
+
+
+def ringed(primitive, values: dict):
+    """A lone device always gets its bulk tie, and the ring it asks for."""
+    width = float(values.get("width", 0.5))
+    gap = float(values["gap"]) if values.get("gap") is not None else None
+    return Ringed(inner=primitive, kind=ring_kind(values), width=width, gap=gap, label=values.get("name", ""))
 
 
 def dataclass_with_label(primitive, label: str):
-    import dataclasses
-
     return dataclasses.replace(primitive, label=label) if label else primitive
+
+
+def no_device(what: str):
+    raise ParameterError(f"kind: {what} holds no device, and signoff's lvs fails a cell whose schematic holds no device; "
+                         "draw it inside a cell with devices (a guard ring with --ring on mosfet, diffpair or capreplica)")
 
 
 # One builder per kind, from a dict of parameters as the command line or a cell file gives them
@@ -34,42 +48,53 @@ def dataclass_with_label(primitive, label: str):
 def build_mosfet(values: dict):
     device = Mosfet(device=values.get("device", "sg13_lv_nmos"), w=float(values["w"]), l=float(values.get("l", 0.13)),
                     nf=int(values.get("nf", 1)))
-    return ringed(device, values.get("ring"), values.get("name", ""))
+    return ringed(device, values)
 
 
 def build_diffpair(values: dict):
     return DiffPair(device=values.get("device", "sg13_lv_nmos"), w=float(values["w"]), l=float(values.get("l", 0.13)),
                     nf=int(values["nf"]), pattern=str(values.get("pattern", "ABBA")), dummies=int(values.get("dummies", 0)),
-                    ring=values.get("ring") or "", common_source=bool(values.get("common_source", False)),
+                    ring=ring_kind(values), common_source=bool(values.get("common_source", False)),
                     label=values.get("name", ""))
 
 
 def build_capreplica(values: dict):
-    like = sizes.device(values["like"], values.get("sizes"))
+    like = values["like"]
+    if isinstance(like, dict):
+        like = Mosfet(device=like.get("device", "sg13_lv_nmos"), w=float(like["w"]), l=float(like.get("l", 0.13)))
+    else:
+        like = sizes.device(like, values.get("sizes"))
     replica = CapReplica(like=like, fingers=int(values["fingers"]))
-    return ringed(replica, values.get("ring"), values.get("name", ""))
+    return ringed(replica, values)
 
 
 def build_guardring(values: dict):
-    if "around" in values:
-        inner = build(values["around"])
-        return Ringed(inner=inner, kind=values.get("ring", "ptap"), width=float(values.get("width", 0.5)),
-                      gap=float(values.get("gap", 0.5)), label=values.get("name", ""))
-    box = values.get("box")
-    if box is None:
-        raise ParameterError("box: a bare guard ring needs the box it encloses, x1,y1,x2,y2 in um")
-    return GuardRing(around=tuple(box), kind=values.get("ring", "ptap"), width=float(values.get("width", 0.5)),
-                     gap=float(values.get("gap", 0.5)), label=values.get("name", ""))
+    if "around" not in values:
+        no_device(WIRES[1])
+    inner = build(values["around"])
+    if isinstance(inner, Ringed):
+        inner = inner.inner
+    if not hasattr(inner, "device_kind"):
+        raise ParameterError("around: a guard ring encloses a mosfet or a capreplica")
+    return ringed(inner, {**values, "ring": values.get("ring", "ptap")})
 
 
 def build_core(values: dict):
     core = LnaCore.from_sizes(values.get("sizes"))
+    if "m1" in values:
+        m1 = values["m1"]
+        core = dataclasses.replace(core, m1=Mosfet(device=m1.get("device", "sg13_lv_nmos"), w=float(m1["w"]),
+                                                   l=float(m1.get("l", 0.13)), nf=int(m1["nf"])))
+    for field in ("cn_fingers", "dummies"):
+        if field in values:
+            core = dataclasses.replace(core, **{field: int(values[field])})
+    if "pattern" in values:
+        core = dataclasses.replace(core, pattern=str(values["pattern"]))
     return dataclass_with_label(core, values.get("name", "lna_core"))
 
 
 def build_viastack(values: dict):
-    return ViaStack(bottom=values.get("bottom", "Metal1"), top=values.get("top", "Metal2"), width=float(values["width"]),
-                    height=float(values["height"]), label=values.get("name", ""))
+    no_device(WIRES[0])
 
 
 BUILDERS = {"viastack": build_viastack, "mosfet": build_mosfet, "diffpair": build_diffpair, "capreplica": build_capreplica,
@@ -104,7 +129,7 @@ def parser() -> argparse.ArgumentParser:
     kinds = cell.add_subparsers(dest="kind", required=True)
 
     def common(sub):
-        sub.add_argument("-o", "--output", required=True, help="folder for NAME.gds and NAME.spice")
+        sub.add_argument("-o", "--output", default=".", help="folder for NAME.gds and NAME.spice (default: the current folder)")
         sub.add_argument("--name", default="", help="cell name (default: one made from the parameters)")
 
     def device(sub):
@@ -115,14 +140,14 @@ def parser() -> argparse.ArgumentParser:
 
     sub = kinds.add_parser("mosfet", help="multi-finger transistor")
     device(sub)
-    sub.add_argument("--ring", help="enclose it in a ptap or ntap ring, its bulk on the ring")
+    sub.add_argument("--ring", help="guard ring: ptap, ntap or none (default none); the bulk tie is drawn in every case")
     common(sub)
 
     sub = kinds.add_parser("diffpair", help="common-centroid pair with dummies")
     device(sub)
     sub.add_argument("--pattern", default="ABBA", help="order of the units, equal counts of A and B")
     sub.add_argument("--dummies", type=int, default=0, help="dummy fingers at each end")
-    sub.add_argument("--ring", default="", help="ptap or ntap ring around the pair")
+    sub.add_argument("--ring", default="", help="guard ring: ptap, ntap or none (default none); the bulk tie is drawn in every case")
     sub.add_argument("--common-source", action="store_true", help="one source track for both devices")
     common(sub)
 
@@ -130,21 +155,22 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--like", required=True, help="transistor of the sizes file, such as M1")
     sub.add_argument("--fingers", type=int, required=True, help="finger count of the replica")
     sub.add_argument("--sizes", help="sizes file (default design/lna/sizes.toml)")
-    sub.add_argument("--ring", help="enclose it in a ptap or ntap ring")
+    sub.add_argument("--ring", help="guard ring: ptap, ntap or none (default none); the bulk tie is drawn in every case")
     common(sub)
 
-    sub = kinds.add_parser("guardring", help="closed ptap or ntap ring")
+    # a ring or a via stack alone holds no device, so these two are refused with the reason
+    sub = kinds.add_parser("guardring", help="refused alone: use --ring on mosfet, diffpair or capreplica")
     sub.add_argument("--kind", dest="ring", default="ptap", help="ptap or ntap")
-    sub.add_argument("--box", type=box_argument, required=True, help="box it encloses, x1,y1,x2,y2 in um")
+    sub.add_argument("--box", type=box_argument, help="box it encloses, x1,y1,x2,y2 in um")
     sub.add_argument("--width", type=float, default=0.5, help="ring width, um")
     sub.add_argument("--gap", type=float, default=0.5, help="space from the box to the ring, um")
     common(sub)
 
-    sub = kinds.add_parser("viastack", help="metals from bottom to top joined by full cut arrays")
+    sub = kinds.add_parser("viastack", help="refused alone: a via stack holds no device")
     sub.add_argument("--bottom", default="Metal1", help="lowest layer (Activ, GatPoly, Metal1 .. TopMetal2)")
     sub.add_argument("--top", default="Metal2", help="highest metal")
-    sub.add_argument("--width", type=float, required=True, help="width of the stack, um")
-    sub.add_argument("--height", type=float, required=True, help="height of the stack, um")
+    sub.add_argument("--width", type=float, help="width of the stack, um")
+    sub.add_argument("--height", type=float, help="height of the stack, um")
     common(sub)
 
     sub = kinds.add_parser("core", help="the LNA core cell from the sizes file")
@@ -153,7 +179,11 @@ def parser() -> argparse.ArgumentParser:
 
     files = commands.add_parser("build", help="draw every cell file (cells/*.toml) and check its read-back")
     files.add_argument("files", nargs="+", help="cell parameter files")
-    files.add_argument("-o", "--output", required=True, help="folder for the views")
+    files.add_argument("-o", "--output", default=".", help="folder for the views (default: the current folder)")
+
+    check = commands.add_parser("check", help="read a stored GDS back against a cell file; exit 2 at the first difference")
+    check.add_argument("gds", help="the cell's GDS")
+    check.add_argument("params", help="its cell file (TOML, as in cells/)")
     return top
 
 
@@ -172,18 +202,36 @@ def write_checked(primitive, output: str) -> tuple[Path, Path]:
     return gds, netlist
 
 
+def load_cell_file(path: str):
+    try:
+        with open(path, "rb") as handle:
+            values = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParameterError(f"cell file {path}: {error}") from None
+    return build(values)
+
+
+def check_stored(gds: str, params: str) -> str:
+    """Hold a stored GDS to its cell file; raise at the first difference."""
+    from . import checks, readback
+
+    primitive = load_cell_file(params)
+    primitive.check()
+    cell = readback.read_gds(gds, None)
+    if cell.name != primitive.name:
+        raise readback.ReadbackError(f"{gds}: top cell {cell.name}, but {params} draws {primitive.name}")
+    checks.check(primitive, cell)
+    return f"{gds}: matches {params}"
+
+
 def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
+        if arguments.command == "check":
+            print(check_stored(arguments.gds, arguments.params))
+            return 0
         if arguments.command == "build":
-            loaded = []
-            for path in arguments.files:
-                try:
-                    with open(path, "rb") as handle:
-                        values = tomllib.load(handle)
-                except (OSError, tomllib.TOMLDecodeError) as error:
-                    raise ParameterError(f"cell file {path}: {error}") from None
-                loaded.append((path, build(values)))
+            loaded = [(path, load_cell_file(path)) for path in arguments.files]
             for path, primitive in loaded:
                 primitive.check()
             for path, primitive in loaded:

@@ -37,6 +37,8 @@ class LnaCore(Primitive):
         return self.label
 
     def check(self) -> None:
+        if self.m1.device != "sg13_lv_nmos":
+            raise ParameterError(f"device {self.m1.device}: the core is drawn for sg13_lv_nmos in a ptap ring")
         self.pair.check()
         check_pattern(self.pattern, self.cn_fingers, "cn_fingers")
         self.replica_unit.check()

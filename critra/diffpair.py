@@ -5,7 +5,8 @@ import dataclasses
 import klayout.db as db
 
 from . import draw, tech
-from .guardring import KINDS, GuardRing
+from .body import Body, bar_to_strip
+from .guardring import GuardRing
 from .mosfet import Mosfet
 from .primitive import ParameterError, Primitive, Terminal, fmt
 
@@ -28,6 +29,12 @@ def check_pattern(pattern: str, nf: int, field: str = "pattern") -> int:
     return nf // count_a
 
 
+def row_order(pattern: str, dummies: bool) -> list[str]:
+    """Roles of a row's units from left to right: a dummy unit at each end."""
+    ends = ["dummy"] if dummies else []
+    return ends + list(pattern) + ends
+
+
 @dataclasses.dataclass
 class Stub:
     layer: str
@@ -43,8 +50,7 @@ class Row:
         """With no cell the row is only laid out on paper, to try a position."""
         self.cell = cell
         self.units: list[tuple[str, "object"]] = []
-        order = (["dummy"] if dummy else []) + list(pattern) + (["dummy"] if dummy else [])
-        for role in order:
+        for role in row_order(pattern, dummy is not None):
             device = dummy if role == "dummy" else unit
             x1, y1, x2, y2 = device.bbox()
             # flipping about the x axis puts the gate bar below the diffusion
@@ -123,8 +129,11 @@ class DiffPair(Primitive):
         check_pattern(self.pattern, self.nf)
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
             raise ParameterError(f"dummies {self.dummies}: a whole number of fingers, 0 or more, at each end")
-        if self.ring not in KINDS + ("",):
-            raise ParameterError(f"ring {self.ring}: one of {', '.join(KINDS)}, or none")
+        self.body.check()
+
+    @property
+    def body(self) -> Body:
+        return Body(device=self.device, ring=self.ring)
 
     @property
     def unit(self) -> Mosfet:
@@ -139,12 +148,12 @@ class DiffPair(Primitive):
 
     @property
     def bulk(self) -> str:
-        return "VDD" if self.ring == "ntap" else "VSS"
+        return self.body.bulk_net
 
     @property
     def ports(self) -> tuple[str, ...]:
         sources = ("s",) if self.common_source else ("sa", "sb")
-        return ("ga", "gb", "da", "db") + sources + (self.bulk,)
+        return ("ga", "gb", "da", "db") + sources + self.body.ports
 
     @property
     def name(self) -> str:
@@ -167,13 +176,25 @@ class DiffPair(Primitive):
         return {"A": first, "B": first if self.common_source else second}
 
     def draw(self, cell: db.Cell) -> None:
+        for name, terminal in self.draw_all(cell).items():
+            pin(cell, name, terminal)
+
+    def draw_all(self, cell: db.Cell) -> dict[str, Terminal]:
+        """The row, its bulk tie and ring, and the dummies tied to the bulk; returns the port terminals."""
         frame = self.draw_row(cell)
         terminals = dict(frame["tracks"])
-        if self.ring:
-            terminals[self.bulk] = self.draw_ring(cell, frame)
-        for name in self.ports:
-            if name in terminals:
-                pin(cell, name, terminals[name])
+        drawn = self.body.draw(cell, frame["box"])
+        terminals.update(drawn["terminals"])
+        kind, tie = drawn["tie"]
+        if kind == "ring":
+            tie_dummies(cell, frame["row"], tie)
+        else:
+            x1, _, x2, _ = frame["box"]
+            for role, unit in frame["row"].units:
+                if role == "dummy":
+                    left = unit.bbox()[0] - x1 < x2 - unit.bbox()[2]
+                    bar_to_strip(cell, [unit.terminal("G"), unit.terminal("S")], tie, left)
+        return {name: terminals[name] for name in self.ports}
 
     def draw_row(self, cell: db.Cell) -> dict:
         row = Row(cell, self.unit, self.pattern, self.dummy, 0.0, False)
@@ -215,21 +236,9 @@ class DiffPair(Primitive):
 
 
 
-    def draw_ring(self, cell: db.Cell, frame: dict) -> Terminal:
-        ring = GuardRing(around=frame["box"], kind=self.ring, net=self.bulk)
-        placed = ring.place(cell)
-        tie_dummies(cell, frame["row"], ring)
-        return placed.terminal(self.bulk)
-
     def terminals(self) -> dict[str, Terminal]:
         probe = tech.new_layout()
-        cell = probe.create_cell(self.name)
-        frame = self.draw_row(cell)
-        terminals = dict(frame["tracks"])
-        if self.ring:
-            ring = GuardRing(around=frame["box"], kind=self.ring, net=self.bulk)
-            terminals[self.bulk] = ring.terminals()[self.bulk]
-        return terminals
+        return self.draw_all(probe.create_cell(self.name))
 
     def bbox(self) -> tuple[float, float, float, float]:
         box = self.layout().dbbox()

@@ -8,6 +8,7 @@ from . import draw, tech
 from .primitive import ParameterError, Primitive, Terminal, fmt
 
 KINDS = ("ptap", "ntap")
+WELLS = ("filled", "band")
 
 
 def _box_of(around) -> tuple[float, float, float, float]:
@@ -26,7 +27,9 @@ class GuardRing(Primitive):
     """Substrate (ptap) or well (ntap) tie drawn as one closed ring.
 
     The ring's Activ starts gap um outside the box it encloses. An ntap ring
-    also draws the NWell over the ring and all it encloses.
+    draws its NWell either over the ring and all it encloses (filled, around
+    p devices) or over the ring band alone (band, around n devices and their
+    substrate tie, which stay outside the well).
     """
 
     around: object = (0.0, 0.0, 1.0, 1.0)
@@ -34,6 +37,7 @@ class GuardRing(Primitive):
     width: float = 0.5
     gap: float = 0.5
     net: str = ""
+    well: str = "filled"
     label: str = ""
 
     def __post_init__(self):
@@ -53,9 +57,11 @@ class GuardRing(Primitive):
         least = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
         if self.width < least - 1e-9:
             raise ParameterError(f"width {self.width:g} um: a ring narrower than {least:g} um cannot hold its contacts")
-        least_gap = tech.rule("pSD_j") + tech.rule("pSD_c1") if self.kind == "ptap" else tech.rule("NW_c")
+        if self.well not in WELLS:
+            raise ParameterError(f"well {self.well}: an ntap ring's NWell is one of {', '.join(WELLS)}")
+        least_gap, reason = self.least_gap
         if self.gap < least_gap - 1e-9:
-            raise ParameterError(f"gap {self.gap:g} um: below the {least_gap:g} um the ring's implant needs to the devices")
+            raise ParameterError(f"gap {self.gap:g} um: below the {least_gap:g} um {reason}")
         x1, y1, x2, y2 = self.around
         if x2 <= x1 or y2 <= y1:
             raise ParameterError(f"around {self.around}: the enclosed box is empty")
@@ -64,10 +70,27 @@ class GuardRing(Primitive):
                 raise ParameterError(f"{field} {value:g} um: not on the {tech.rule('grid'):g} um grid")
 
     @property
+    def least_gap(self) -> tuple[float, str]:
+        if self.kind == "ptap":
+            return round(tech.rule("pSD_j") + tech.rule("pSD_c1"), 6), "the ring's implant needs to the devices (pSD.j, pSD.c1)"
+        if self.well == "band":
+            return round(tech.rule("NW_e") + tech.rule("NW_d"), 6), "the ring's NWell band needs to the n devices inside (NW.e, NW.d)"
+        return tech.rule("NW_c"), "the ring's NWell needs around the p devices (NW.c)"
+
+    @property
+    def contact_pitch(self) -> float:
+        """Centre to centre of the contacts along a side, as draw.cuts places them in one row."""
+        span = self.width - 2 * tech.rule("Cnt_c")
+        rows = draw.cut_count(span, tech.rule("Cnt_a"), tech.rule("Cnt_b"))
+        space = tech.rule("Cnt_b1") if rows > 4 else tech.rule("Cnt_b")
+        return round(tech.rule("Cnt_a") + space, 6)
+
+    @property
     def name(self) -> str:
         # the place is part of the name, because two rings of one size elsewhere are different cells
         x1, y1, x2, y2 = self.around
-        return self.label or f"{self.kind}_ring_{fmt(x1)}_{fmt(y1)}_{fmt(x2 - x1)}x{fmt(y2 - y1)}_w{fmt(self.width)}_g{fmt(self.gap)}"
+        band = "_band" if self.kind == "ntap" and self.well == "band" else ""
+        return self.label or f"{self.kind}{band}_ring_{fmt(x1)}_{fmt(y1)}_{fmt(x2 - x1)}x{fmt(y2 - y1)}_w{fmt(self.width)}_g{fmt(self.gap)}"
 
     @property
     def inner(self) -> tuple[float, float, float, float]:
@@ -106,9 +129,14 @@ class GuardRing(Primitive):
             ring = db.Region(db.DBox(ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow).to_itype(tech.DBU))
             ring -= db.Region(db.DBox(ix1 + grow, iy1 + grow, ix2 - grow, iy2 - grow).to_itype(tech.DBU))
             cell.shapes(draw.index(cell.layout(), "pSD")).insert(ring)
-        else:
+        elif self.well == "filled":
             grow = tech.rule("NW_e")
             draw.rect(cell, "NWell", ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow)
+        else:
+            grow = tech.rule("NW_e")
+            band = db.Region(db.DBox(ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow).to_itype(tech.DBU))
+            band -= db.Region(db.DBox(ix1 + grow, iy1 + grow, ix2 - grow, iy2 - grow).to_itype(tech.DBU))
+            cell.shapes(draw.index(cell.layout(), "NWell")).insert(band)
 
     def terminals(self) -> dict[str, Terminal]:
         return {self.net_name: Terminal("Metal1", self.sides()[0])}
@@ -126,3 +154,61 @@ class GuardRing(Primitive):
         from . import readback
 
         return readback.ring(cell, self.kind, self.around)
+
+
+@dataclasses.dataclass(frozen=True)
+class TieStrip(Primitive):
+    """A straight ptap or ntap bar, the bulk tie of devices that no ring of their own kind encloses."""
+
+    box: tuple = (0.0, 0.0, 1.0, 0.5)
+    kind: str = "ptap"
+    net: str = ""
+    label: str = ""
+
+    def __post_init__(self):
+        object.__setattr__(self, "box", tuple(round(float(value), 6) for value in self.box))
+
+    @property
+    def net_name(self) -> str:
+        return self.net or ("VSS" if self.kind == "ptap" else "VDD")
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.net_name,)
+
+    def check(self) -> None:
+        if self.kind not in KINDS:
+            raise ParameterError(f"kind {self.kind}: a tie is one of {', '.join(KINDS)}")
+        x1, y1, x2, y2 = self.box
+        least = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+        if min(x2 - x1, y2 - y1) < least - 1e-9:
+            raise ParameterError(f"box {self.box}: a tie narrower than {least:g} um cannot hold its contacts")
+
+    @property
+    def name(self) -> str:
+        x1, y1, x2, y2 = self.box
+        return self.label or f"{self.kind}_tie_{fmt(x1)}_{fmt(y1)}_{fmt(x2 - x1)}x{fmt(y2 - y1)}"
+
+    def draw(self, cell: db.Cell) -> None:
+        x1, y1, x2, y2 = self.box
+        enclosure = tech.rule("Cnt_c")
+        draw.rect(cell, "Activ", x1, y1, x2, y2)
+        draw.rect(cell, "Metal1", x1, y1, x2, y2)
+        draw.cuts(cell, "Cont", x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
+        if self.kind == "ptap":
+            grow = tech.rule("pSD_c1")
+            draw.rect(cell, "pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        else:
+            grow = tech.rule("NW_e")
+            draw.rect(cell, "NWell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    def terminals(self) -> dict[str, Terminal]:
+        return {self.net_name: Terminal("Metal1", self.box)}
+
+    def bbox(self) -> tuple[float, float, float, float]:
+        grow = tech.rule("pSD_c1") if self.kind == "ptap" else tech.rule("NW_e")
+        x1, y1, x2, y2 = self.box
+        return (x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+    def to_spice(self) -> str:
+        return f".subckt {self.name} {self.net_name}\n.ends {self.name}\n"

@@ -69,6 +69,10 @@ class Mosfet(Primitive):
         return self.label or f"{joined}{kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}"
 
     @property
+    def device_kind(self) -> str:
+        return self.device
+
+    @property
     def total_width(self) -> float:
         return round(self.w * self.nf, 6)
 

@@ -116,7 +116,54 @@ def mosfet(source: db.Cell | db.Instance) -> dict:
     return {"fingers": len(boxes), "w": w, "l": l, "w_total": round(w * len(boxes), 6), "device": _device(source, gates, name)}
 
 
+# Wiring
+
+
+class Wiring:
+    """The nets of a cell, flattened, with the names its top cell's port labels give them."""
+
+    CONDUCTORS = ("GatPoly", "sd", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+    LABELLED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+    def __init__(self, cell: db.Cell):
+        flat_layout = tech.new_layout()
+        flat = flat_layout.create_cell(cell.name)
+        flat.copy_tree(cell)
+        flat.flatten(True)
+        self.layout, self.cell = flat_layout, flat
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat_layout, flat, []))
+        self.layers = {}
+        for name in ("Activ", "GatPoly", "pSD", "NWell") + self.CONDUCTORS[2:]:
+            self.layers[name] = self.l2n.make_layer(flat_layout.layer(*tech.layer(name)), name)
+        self.layers["sd"] = self.layers["Activ"] - self.layers["GatPoly"]
+        self.l2n.register(self.layers["sd"], "sd")
+        for name in self.CONDUCTORS:
+            self.l2n.connect(self.layers[name])
+        stack = self.CONDUCTORS[2:]
+        for lower, upper in [("GatPoly", "Cont"), ("sd", "Cont")] + list(zip(stack, stack[1:])):
+            self.l2n.connect(self.layers[lower], self.layers[upper])
+        for name in self.LABELLED:
+            text = self.l2n.make_text_layer(flat_layout.layer(*tech.layer(name, "text")), f"{name}_text")
+            self.l2n.connect(self.layers[name], text)
+        self.l2n.extract_netlist()
+
+    def net(self, layer: str, x: int, y: int) -> str | None:
+        """Name of the net on layer at (x, y) in database units, or None where it is unlabelled or empty."""
+        net = self.l2n.probe_net(self.layers[layer], db.Point(x, y))
+        if net is None or not net.name:
+            return None
+        return net.name
+
+    def region(self, name: str) -> db.Region:
+        """One layer of the flattened cell, merged, as a plain region."""
+        return _layer_region(self.cell, name)
+
+
 # Composites
+
+PAIR_DRAINS = {"A": "da", "B": "db"}
+PAIR_SOURCES = {"A": ("sa", "s"), "B": ("sb", "s")}
+BULK_NETS = ("VSS", "VDD")
 
 
 def _centroid(boxes: list[db.Box]) -> tuple[float, float]:
@@ -126,36 +173,155 @@ def _centroid(boxes: list[db.Box]) -> tuple[float, float]:
     return (round(x * tech.DBU, 9), round(y * tech.DBU, 9))
 
 
-def units(cell: db.Cell) -> dict:
-    """Per role (A, B, dummy): unit and finger count, finger w and l, and the area-weighted gate centroid."""
-    _check_units(cell)
-    found: dict[str, list[tuple[db.Instance, list[db.Box]]]] = {role: [] for role in ROLES}
-    for instance in cell.each_inst():
-        role = instance.property(ROLE_KEY)
-        if role is None:
-            continue
-        if role not in ROLES:
-            raise ReadbackError(f"{cell.name}: instance of {instance.cell.name} has role {role!r}, not one of {', '.join(ROLES)}")
-        boxes = _gates(instance)
-        if not boxes:
-            raise ReadbackError(f"{cell.name}: {role} unit {instance.cell.name} holds no gate")
-        found[role].append((instance, boxes))
+def _unit_instances(cell: db.Cell):
+    """Every placed transistor below cell (a cell that draws its own gates), with its gate boxes in cell's coordinates."""
+    layout = cell.layout()
+    number, datatype = tech.layer("GatPoly")
+    poly = layout.find_layer(number, datatype)
+    if poly is None:
+        return
+    iterator = cell.begin_instances_rec()
+    while not iterator.at_end():
+        child = layout.cell(iterator.inst_cell().cell_index())
+        if not child.shapes(poly).is_empty():
+            instance = iterator.current_inst_element().inst()
+            trans = iterator.trans() * instance.cplx_trans
+            boxes = []
+            for polygon in (_layer_region(child, "GatPoly") & _layer_region(child, "Activ")).each():
+                if not polygon.is_box():
+                    raise ReadbackError(f"{cell.name}: a gate of {child.name} is not a rectangle, so it has no single w and l")
+                boxes.append(polygon.transformed(trans).bbox())
+            if boxes:
+                yield instance, sorted(boxes, key=lambda box: (box.left, box.bottom)), child.name
+        iterator.next()
 
-    missing = [role for role in ("A", "B") if not found[role]]
-    if missing:
-        raise ReadbackError(f"{cell.name}: no unit with role {' or '.join(missing)} (GDS property {ROLE_KEY} on the instances)")
 
-    measured = {}
-    for role in ROLES:
-        members = found[role]
-        boxes = [box for _, unit in members for box in unit]
-        entry = {"units": len(members), "fingers": len(boxes)}
+def _role(wiring: Wiring, boxes: list[db.Box], where: str) -> tuple[str, str]:
+    """A unit's role and kind from the nets its gates and diffusions reach: (A, B or dummy; pair, replica or dummy)."""
+    gates, sides = set(), set()
+    for box in boxes:
+        y = box.center().y
+        gates.add(wiring.net("GatPoly", box.center().x, y))
+        sides.add(wiring.net("sd", box.left - 1, y))
+        sides.add(wiring.net("sd", box.right + 1, y))
+    if len(gates) != 1 or None in gates:
+        named = ", ".join(sorted(str(net) for net in gates))
+        raise ReadbackError(f"{where}: its gates reach {named}, not one labelled port")
+    gate = gates.pop()
+    if None in sides:
+        raise ReadbackError(f"{where}: a source or drain reaches no labelled port")
+    if gate in BULK_NETS and sides == {gate}:
+        return "dummy", "dummy"
+    role = {"ga": "A", "gb": "B"}.get(gate)
+    if role is None:
+        raise ReadbackError(f"{where}: its gate is on {gate}, not on ga, gb or a bulk net")
+    other = {"A": "B", "B": "A"}[role]
+    if sides == {PAIR_DRAINS[other]}:
+        return role, "replica"
+    drains = sides & {PAIR_DRAINS[role]}
+    sources = sides - drains
+    if drains and len(sources) == 1 and sources <= set(PAIR_SOURCES[role]):
+        return role, "pair"
+    raise ReadbackError(f"{where}: gate on {gate}, but its sources and drains reach {', '.join(sorted(sides))}")
+
+
+def _row_entry(units: list[dict], name: str, device_of) -> dict:
+    units = sorted(units, key=lambda unit: unit["boxes"][0].left)
+    active = [index for index, unit in enumerate(units) if unit["role"] != "dummy"]
+    kinds = {unit["kind"] for unit in units if unit["role"] != "dummy"}
+    entry = {"kind": kinds.pop() if len(kinds) == 1 else ("mixed" if kinds else "dummy"),
+             "pattern": "".join(unit["role"] for unit in units if unit["role"] != "dummy")}
+    for role in ("A", "B"):
+        members = [unit for unit in units if unit["role"] == role]
+        boxes = [box for unit in members for box in unit["boxes"]]
+        figures = {"units": len(members), "fingers": len(boxes)}
         if boxes:
-            entry["w"] = _one_size(boxes, "w", f"{cell.name} role {role}")
-            entry["l"] = _one_size(boxes, "l", f"{cell.name} role {role}")
-            entry["centroid"] = _centroid(boxes)
-        measured[role] = entry
-    return measured
+            figures["w"] = _one_size(boxes, "w", f"{name} role {role}")
+            figures["l"] = _one_size(boxes, "l", f"{name} role {role}")
+            figures["centroid"] = _centroid(boxes)
+            figures["device"] = device_of(boxes, f"{name} role {role}")
+        entry[role] = figures
+    dummies = [unit for unit in units if unit["role"] == "dummy"]
+    left = sum(len(unit["boxes"]) for unit in units[:active[0]]) if active else 0
+    right = sum(len(unit["boxes"]) for unit in units[active[-1] + 1:]) if active else 0
+    boxes = [box for unit in dummies for box in unit["boxes"]]
+    entry["dummy"] = {"units": len(dummies), "fingers": len(boxes), "left": left, "right": right}
+    if boxes:
+        entry["dummy"]["device"] = device_of(boxes, f"{name} dummies")
+    return entry
+
+
+def rows(cell: db.Cell) -> list[dict]:
+    """The device rows of a cell, bottom up, each unit's role taken from its wiring.
+
+    A row is every unit whose gates overlap in height. Per row: whether its
+    units are pair devices (a drain and a source) or replicas (drain and source
+    joined on the opposite drain), the order of A and B, and per role the unit and
+    finger count, finger w and l, area-weighted gate centroid and device kind. A
+    unit whose GDS property names another role than its wiring is an error.
+    """
+    _check_units(cell)
+    wiring = Wiring(cell)
+    implant = wiring.region("pSD") & wiring.region("NWell")
+
+    def device_of(boxes, what):
+        gates = db.Region()
+        for box in boxes:
+            gates.insert(box)
+        if (gates - implant).is_empty():
+            return "sg13_lv_pmos"
+        if (gates & implant).is_empty():
+            return "sg13_lv_nmos"
+        raise ReadbackError(f"{what}: some gates lie in pSD and NWell and some do not, so n and p devices are mixed")
+
+    placed = []
+    for instance, boxes, child in _unit_instances(cell):
+        where = f"{cell.name}: unit {child} at {_where(boxes[0])} um"
+        role, kind = _role(wiring, boxes, where)
+        marked = instance.property(ROLE_KEY)
+        if marked is not None and marked != role:
+            raise ReadbackError(f"{where} is marked {marked} in its GDS property but wired as {role}")
+        low, high = min(box.bottom for box in boxes), max(box.top for box in boxes)
+        placed.append({"role": role, "kind": kind, "boxes": boxes, "low": low, "high": high})
+    if not placed:
+        raise ReadbackError(f"{cell.name}: no transistor unit found")
+
+    # units whose gates overlap in height form one row
+    groups = []
+    for unit in sorted(placed, key=lambda unit: unit["low"]):
+        if groups and unit["low"] < groups[-1]["high"]:
+            groups[-1]["units"].append(unit)
+            groups[-1]["high"] = max(groups[-1]["high"], unit["high"])
+        else:
+            groups.append({"units": [unit], "low": unit["low"], "high": unit["high"]})
+
+    found = []
+    for group in groups:
+        entry = _row_entry(group["units"], f"{cell.name} row at y = {_um(group['low']):g} um", device_of)
+        entry["y"] = _um(group["low"])
+        found.append(entry)
+    return found
+
+
+def units(cell: db.Cell) -> dict:
+    """The one pair row of a cell: see rows()."""
+    found = [row for row in rows(cell) if row["kind"] != "dummy"]
+    if len(found) != 1:
+        raise ReadbackError(f"{cell.name}: {len(found)} device rows, expected one")
+    row = found[0]
+    missing = [role for role in ("A", "B") if not row[role]["fingers"]]
+    if missing:
+        raise ReadbackError(f"{cell.name}: no unit wired as {' or '.join(missing)}")
+    return row
+
+
+def device_box(cell: db.Cell) -> tuple[float, float, float, float]:
+    """Box of every transistor's diffusion in the cell, as drawn: what its guard ring must enclose."""
+    activ = _layer_region(cell, "Activ")
+    devices = activ.interacting(_layer_region(cell, "GatPoly"))
+    if devices.is_empty():
+        raise ReadbackError(f"{cell.name}: no transistor diffusion (Activ under GatPoly) found")
+    return _box_um(devices.bbox())
 
 
 # Via stacks
@@ -208,25 +374,41 @@ def _loop(region: db.Region, box: db.Box) -> db.Polygon | None:
     return None
 
 
-def _sides(polygon: db.Polygon, hole: db.Box) -> dict[str, db.Region]:
-    """The ring cut into the bands left, right, below and above its hole."""
-    ring = db.Region(polygon)
+def _sides(polygon: db.Polygon, hole: db.Box) -> dict[str, tuple[db.Box, bool, int, int]]:
+    """Each side of the ring as the band alongside its hole, corners left out.
+
+    Per side: the band, whether it runs vertically, and the span of the hole along it.
+    """
     outer = polygon.bbox()
-    bands = {
-        "left": db.Box(outer.left, outer.bottom, hole.left, outer.top),
-        "right": db.Box(hole.right, outer.bottom, outer.right, outer.top),
-        "bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
-        "top": db.Box(outer.left, hole.top, outer.right, outer.top),
+    return {
+        "left": (db.Box(outer.left, hole.bottom, hole.left, hole.top), True, hole.bottom, hole.top),
+        "right": (db.Box(hole.right, hole.bottom, outer.right, hole.top), True, hole.bottom, hole.top),
+        "bottom": (db.Box(hole.left, outer.bottom, hole.right, hole.bottom), False, hole.left, hole.right),
+        "top": (db.Box(hole.left, hole.top, hole.right, outer.top), False, hole.left, hole.right),
     }
-    return {side: ring & db.Region(band) for side, band in bands.items()}
 
 
-def ring(cell: db.Cell, kind: str, around) -> dict:
-    """Whether the tie diffusion of kind forms one closed loop, with Metal1 and contacts, around the box."""
+def _widest_gap(contacts: db.Region, vertical: bool, start: int, stop: int) -> tuple[int, int, int]:
+    """The longest run of the side without a contact centre: (length, from, to) in database units."""
+    centres = sorted({(box.center().y if vertical else box.center().x) for box in (polygon.bbox() for polygon in contacts.each())})
+    points = [start] + centres + [stop]
+    return max(((high - low), low, high) for low, high in zip(points, points[1:]))
+
+
+def ring(cell: db.Cell, kind: str, around=None, pitch: float | None = None) -> dict:
+    """Whether the tie diffusion of kind forms one closed loop, with Metal1 and contacts, around the devices.
+
+    around is the box the ring must hold, in um; without it, the box of every
+    transistor's diffusion in the cell. Each side must carry contacts along the
+    whole of its length: a run without a contact centre longer than twice pitch
+    (default: the least contact pitch) fails.
+    """
     if kind not in KINDS:
         raise ReadbackError(f"kind {kind}: a guard ring is one of {', '.join(KINDS)}")
     _check_units(cell)
+    around = tuple(around) if around is not None else device_box(cell)
     box = _box_dbu(around)
+    pitch = pitch if pitch is not None else tech.rule("Cnt_a") + tech.rule("Cnt_b")
     result = {"kind": kind, "closed": False, "contacts": 0}
 
     def fail(reason: str) -> dict:
@@ -241,10 +423,10 @@ def ring(cell: db.Cell, kind: str, around) -> dict:
     if loop is None:
         for polygon in tie.each():
             if polygon.holes() and _covers(polygon.bbox(), box):
-                return fail(f"does not enclose: the {kind} ring's hole does not hold all of {tuple(around)}")
+                return fail(f"does not enclose: the {kind} ring's hole does not hold all of {around}")
         if _covers(tie.bbox(), box):
-            return fail(f"gap: the {kind} tie runs around {tuple(around)} but is open")
-        return fail(f"does not enclose: no {kind} tie runs around {tuple(around)}")
+            return fail(f"gap: the {kind} tie runs around {around} but is open")
+        return fail(f"does not enclose: no {kind} tie runs around {around}")
     if loop.holes() != 1:
         return fail(f"the {kind} ring has {loop.holes()} holes, not one")
     hole = db.Polygon(list(loop.each_point_hole(0))).bbox()
@@ -259,9 +441,16 @@ def ring(cell: db.Cell, kind: str, around) -> dict:
 
     contacts = _layer_region(cell, "Cont") & metal
     result["contacts"] = contacts.count()
-    for side, band in _sides(loop, hole).items():
-        if (contacts & band).is_empty():
+    limit = tech.to_dbu(2 * pitch)
+    for side, (band, vertical, start, stop) in _sides(loop, hole).items():
+        found = contacts & db.Region(band)
+        if found.is_empty():
             return fail(f"missing: no Cont on the {side} side of the {kind} ring")
+        length, low, high = _widest_gap(found, vertical, start, stop)
+        if length > limit:
+            axis = "y" if vertical else "x"
+            return fail(f"sparse: the {side} side of the {kind} ring has no contact from {axis} = {_um(low):g} to "
+                        f"{_um(high):g} um, {_um(length):g} um against at most twice the {pitch:g} um pitch")
 
     result["closed"] = True
     result["reason"] = "closed"

@@ -1,66 +1,63 @@
-"""A primitive inside its own guard ring, the form in which a lone device is signed off."""
+"""A primitive with its own bulk tie and guard ring, the form in which a lone device is signed off."""
 
 import dataclasses
 
 import klayout.db as db
 
+from .body import Body
 from .diffpair import pin
-from .guardring import KINDS, GuardRing
 from .primitive import ParameterError, Primitive, fmt
 
 
 @dataclasses.dataclass(frozen=True)
 class Ringed(Primitive):
-    """The inner primitive's bulk (B) becomes the ring's net."""
+    """The inner primitive's bulk (B) becomes the net of its bulk tie, a ring of the same kind or a strip."""
 
     inner: Primitive = None
-    kind: str = "ptap"
+    kind: str = "ptap"  # guard ring: ptap, ntap, or "" for none
     width: float = 0.5
-    gap: float = 0.5
+    gap: float | None = None
     label: str = ""
 
     def check(self) -> None:
-        if not isinstance(self.inner, Primitive):
-            raise ParameterError("inner: a ring needs a primitive to enclose")
+        if not isinstance(self.inner, Primitive) or not hasattr(self.inner, "device_kind"):
+            raise ParameterError("inner: a ring needs a transistor or a replica to enclose")
         self.inner.check()
-        self.ring.check()
+        self.body.check()
 
     @property
-    def ring(self) -> GuardRing:
-        return GuardRing(around=self.inner.bbox(), kind=self.kind, width=self.width, gap=self.gap)
+    def body(self) -> Body:
+        return Body(device=self.inner.device_kind, ring=self.kind, width=self.width, gap=self.gap)
 
     @property
     def net(self) -> str:
-        return self.ring.net_name
+        return self.body.bulk_net
 
     @property
     def name(self) -> str:
-        return self.label or f"{self.inner.name}_{self.kind}_w{fmt(self.width)}_g{fmt(self.gap)}"
+        ring = f"_{self.kind}" if self.kind else "_tie"
+        gap = f"_g{fmt(self.gap)}" if self.gap is not None else ""
+        return self.label or f"{self.inner.name}{ring}_w{fmt(self.width)}{gap}"
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return tuple(port for port in self.inner.ports if port != "B") + (self.net,)
+        return tuple(port for port in self.inner.ports if port != "B") + self.body.ports
 
     def nets(self) -> dict[str, str]:
         return {port: (self.net if port == "B" else port) for port in self.inner.ports}
 
     def draw(self, cell: db.Cell) -> None:
-        if self.kind not in KINDS:
-            raise ParameterError(f"kind {self.kind}: one of {', '.join(KINDS)}")
         inner = self.inner.place(cell)
-        ring = self.ring.place(cell)
+        drawn = self.body.draw(cell, self.inner.bbox())
         for port in self.inner.ports:
             if port != "B":
                 pin(cell, port, inner.terminal(port))
-        pin(cell, self.net, ring.terminal(self.net))
-
-    def terminals(self):
-        terminals = {port: terminal for port, terminal in self.inner.terminals().items()}
-        terminals[self.net] = self.ring.terminals()[self.net]
-        return terminals
+        for net, terminal in drawn["terminals"].items():
+            pin(cell, net, terminal)
 
     def bbox(self):
-        return self.ring.bbox()
+        box = self.layout().dbbox()
+        return (box.left, box.bottom, box.right, box.top)
 
     def device_lines(self, nets: dict[str, str]) -> list[str]:
         inner = {port: nets.get(name, name) for port, name in self.nets().items()}

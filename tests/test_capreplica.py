@@ -49,7 +49,7 @@ def test_ringed_cell_with_a_cut_ring_fails():
 
     cell_def = Ringed(inner=Mosfet(w=1.0, nf=4), label="ring_mosfet")
     cell = cell_def.layout(tech.new_layout())
-    x1, y1, x2, y2 = cell_def.ring.outer
+    x1, y1, x2, y2 = readback.ring(cell, "ptap")["outer"]
     slot = db.Region(db.DBox(x2 - 1.0, (y1 + y2) / 2, x2 + 1.0, (y1 + y2) / 2 + tech.rule("grid")).to_itype(tech.DBU))
     flat = cell.layout().create_cell("flat")
     flat.copy_tree(cell)

@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from critra import cli, readback
@@ -15,14 +16,23 @@ def run(arguments, cwd=ROOT):
     return subprocess.run([sys.executable, "-m", "critra.cli", *arguments], cwd=cwd, capture_output=True, text=True, timeout=120)
 
 
-def test_example_writes_both_views(tmp_path):
-    result = run(EXAMPLE + ["-o", str(tmp_path)])
+def test_example_writes_both_views_into_the_current_folder(tmp_path):
+    result = run(EXAMPLE, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     gds = tmp_path / "pair_nmos_w2_l0p13_nf16_ABBA_d2_ptap.gds"
     spice = gds.with_suffix(".spice")
-    assert gds.is_file() and spice.is_file()
+    assert result.stdout.split() == [str(Path(".") / gds.name), str(Path(".") / spice.name)]
     assert readback.units(readback.read_gds(gds))["A"]["fingers"] == 16
     assert spice.read_text().startswith(".subckt pair_nmos_w2_l0p13_nf16_ABBA_d2_ptap ga gb da db sa sb VSS")
+
+
+def test_capreplica_as_typed_from_an_empty_folder(tmp_path):
+    result = run(["cell", "capreplica", "--like", "M1", "--fingers", "16"], cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == ["cn_nmos_w2p8_l0p13_nf16_tie_w0p5.gds", "cn_nmos_w2p8_l0p13_nf16_tie_w0p5.spice"]
+    measured = readback.mosfet(readback.read_gds(tmp_path / written[0]))
+    assert (measured["fingers"], measured["w"]) == (16, 2.8)
 
 
 def test_capreplica_takes_m1_from_the_sizes_file(tmp_path):
@@ -33,25 +43,96 @@ def test_capreplica_takes_m1_from_the_sizes_file(tmp_path):
     assert (measured["fingers"], measured["w"]) == (4, 1.5)
 
 
-def test_mosfet_and_guardring_commands(tmp_path):
-    assert cli.main(["cell", "mosfet", "--w", "1", "--nf", "4", "--ring", "ptap", "--name", "m", "-o", str(tmp_path)]) == 0
-    assert cli.main(["cell", "guardring", "--kind", "ntap", "--box", "0,0,4,3", "--name", "r", "-o", str(tmp_path)]) == 0
-    found = readback.ring(readback.read_gds(tmp_path / "r.gds"), "ntap", (0, 0, 4, 3))
-    assert found["closed"], found["reason"]
+@pytest.mark.parametrize("device, ring, ports", [
+    ("sg13_lv_nmos", "ptap", "D G S VSS"), ("sg13_lv_nmos", "ntap", "D G S VSS VDD"), ("sg13_lv_nmos", "none", "D G S VSS"),
+    ("sg13_lv_pmos", "ntap", "D G S VDD"), ("sg13_lv_pmos", "ptap", "D G S VDD VSS"), ("sg13_lv_pmos", "none", "D G S VDD"),
+])
+def test_mosfet_bulk_and_ring_ports(tmp_path, device, ring, ports):
+    assert cli.main(["cell", "mosfet", "--dev", device, "--w", "1", "--nf", "4", "--ring", ring, "--name", "m", "-o", str(tmp_path)]) == 0
+    assert (tmp_path / "m.spice").read_text().splitlines()[0] == f".subckt m {ports}"
+    measured = readback.mosfet(readback.read_gds(tmp_path / "m.gds"))
+    assert measured["device"] == device
 
 
-def test_viastack_command(tmp_path):
-    assert cli.main(["cell", "viastack", "--bottom", "Metal1", "--top", "Metal4", "--width", "2", "--height", "1", "--name", "v", "-o", str(tmp_path)]) == 0
-    assert readback.stack(readback.read_gds(tmp_path / "v.gds"))["layers"] == ("Metal1", "Metal2", "Metal3", "Metal4")
-    result = run(["cell", "viastack", "--bottom", "Metal3", "--top", "Metal1", "--width", "2", "--height", "1", "-o", str(tmp_path / "out")])
-    assert result.returncode != 0 and not (tmp_path / "out").exists()
+@pytest.mark.parametrize("arguments, what", [
+    (["cell", "guardring", "--kind", "ntap", "--box", "0,0,4,3"], "a bare guard ring"),
+    (["cell", "viastack", "--bottom", "Metal1", "--top", "Metal4", "--width", "2", "--height", "1"], "a via stack"),
+])
+def test_cells_without_a_device_are_refused(tmp_path, arguments, what):
+    result = run(arguments + ["-o", str(tmp_path / "out")])
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"critra: error: kind: {what} holds no device"), result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# reading a stored GDS back
+
+def built(tmp_path, name="diffpair"):
+    cell_file = ROOT / "cells" / f"{name}.toml"
+    assert cli.main(["build", str(cell_file), "-o", str(tmp_path)]) == 0
+    return tmp_path / f"{name}.gds", cell_file
+
+
+def test_check_passes_a_stored_cell(tmp_path):
+    gds, cell_file = built(tmp_path)
+    result = run(["check", str(gds), str(cell_file)])
+    assert result.returncode == 0, result.stderr
+    assert "matches" in result.stdout
+
+
+def test_check_passes_without_instance_properties(tmp_path):
+    gds, cell_file = built(tmp_path, "lna_core")
+    layout = db.Layout()
+    layout.read(str(gds))
+    for cell in layout.each_cell():
+        for instance in list(cell.each_inst()):
+            instance.clear_properties()
+    stripped = tmp_path / "stripped.gds"
+    layout.write(str(stripped))
+    assert not any(instance.has_prop_id() for cell in layout.each_cell() for instance in cell.each_inst())
+    result = run(["check", str(stripped), str(cell_file)])
+    assert result.returncode == 0, result.stderr
+
+
+def test_check_reports_the_first_difference_of_an_edited_cell(tmp_path):
+    gds, cell_file = built(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cells()[0]
+    unit = next(instance for instance in top.each_inst() if instance.property(1) == "A")
+    unit.transform(db.Trans(db.Vector(5, 0)))
+    layout.write(str(gds))
+    result = run(["check", str(gds), str(cell_file)])
+    assert result.returncode == 2
+    assert result.stderr.startswith("critra: error: centroid x:"), result.stderr
+
+
+def test_check_of_another_cell_names_both(tmp_path):
+    gds, _ = built(tmp_path)
+    result = run(["check", str(gds), str(ROOT / "cells" / "capreplica.toml")])
+    assert result.returncode == 2
+    assert "top cell diffpair" in result.stderr and "capreplica" in result.stderr
+
+
+@pytest.mark.parametrize("broken", ["gds", "params"])
+def test_check_of_a_missing_or_garbled_file_fails(tmp_path, broken):
+    gds, cell_file = built(tmp_path)
+    garbled = tmp_path / "garbled"
+    garbled.write_text("kind = [\n")
+    arguments = [str(garbled), str(cell_file)] if broken == "gds" else [str(gds), str(garbled)]
+    result = run(["check", *arguments])
+    assert result.returncode == 2 and "garbled" in result.stderr, result.stderr
+    missing = [str(tmp_path / "absent.gds"), str(cell_file)] if broken == "gds" else [str(gds), str(tmp_path / "absent.toml")]
+    result = run(["check", *missing])
+    assert result.returncode == 2 and "absent" in result.stderr, result.stderr
 
 
 @pytest.mark.parametrize("kind", ["mosfet", "guardring", "diffpair", "capreplica", "viastack", "core"])
 def test_help(kind):
     result = run(["cell", kind, "--help"])
     assert result.returncode == 0
-    assert "-o OUTPUT" in result.stdout
+    assert "-o OUTPUT" in result.stdout and "current folder" in result.stdout
 
 
 @pytest.mark.parametrize("change, parameter", [

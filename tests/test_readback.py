@@ -3,26 +3,30 @@ import gc
 import klayout.db as db
 import pytest
 
-from critra import readback, tech
+from critra import checks, diffpair, draw, readback, tech
+from critra.diffpair import DiffPair
 from critra.mosfet import Mosfet
 from critra.readback import ReadbackError
 
 GRID = tech.rule("grid")
 
 
-def composite(pattern: str, unit: Mosfet, dummy: Mosfet | None = None, shift: dict | None = None) -> db.Cell:
-    """Units in a row at a 10 um pitch, each instance tagged with its role."""
-    layout = tech.new_layout()
-    top = layout.create_cell("pair")
-    top.owner = layout
-    roles = (["dummy"] if dummy else []) + list(pattern) + (["dummy"] if dummy else [])
-    for index, role in enumerate(roles):
-        device = dummy if role == "dummy" else unit
-        dx, dy = (shift or {}).get(index, (0.0, 0.0))
-        cell = device.layout(layout)
-        instance = top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(10.0 * index + dx, dy)))
-        instance.set_property(1, role)
-    return top
+def pair(pattern: str = "ABBA", nf: int = 4, dummies: int = 1, **fields) -> tuple[DiffPair, db.Cell]:
+    primitive = DiffPair(w=1.0, nf=nf, pattern=pattern, dummies=dummies, **fields)
+    return primitive, primitive.layout(tech.new_layout())
+
+
+def units_by_role(cell: db.Cell, role: str) -> list[db.Instance]:
+    return sorted((instance for instance in cell.each_inst() if instance.property(1) == role), key=lambda instance: instance.dbbox().left)
+
+
+def relabel(cell: db.Cell, names: dict[str, str]) -> None:
+    """Rename port labels of the top cell, as if the tracks had been wired the other way round."""
+    for metal in ("Metal1", "Metal2", "Metal4"):
+        shapes = cell.shapes(draw.index(cell.layout(), metal, "text"))
+        for shape in list(shapes.each()):
+            if shape.is_text() and shape.text_string in names:
+                shape.text_string = names[shape.text_string]
 
 
 # compare
@@ -91,58 +95,137 @@ def test_centroid_missing_fails():
         readback.centroid_match({"A": {"centroid": (0.0, 0.0)}, "B": {"fingers": 4}})
 
 
-@pytest.mark.parametrize("pattern, fingers", [("AB", 1), ("ABBA", 2), ("ABBAABBA", 4)])
-def test_common_centroid_pair_matches(pattern, fingers):
-    unit = Mosfet(w=1.0, nf=fingers)
-    dummy = Mosfet(w=1.0, nf=1, joined=True)
-    mirrored = composite(pattern, unit, dummy) if pattern != "AB" else composite(pattern, unit)
-    measured = readback.units(mirrored)
-    count = pattern.count("A") * fingers
-    readback.compare({"A": {"fingers": count, "w": 1.0, "l": 0.13}, "B": {"fingers": count, "w": 1.0, "l": 0.13},
-                      "dummy": {"fingers": 0 if pattern == "AB" else 2}}, measured)
-    if pattern != "AB":
-        readback.centroid_match(measured)
-    else:
+@pytest.mark.parametrize("pattern, nf, dummies", [("AB", 1, 0), ("ABBA", 4, 1), ("ABBAABBA", 8, 2), ("BAAB", 4, 3)])
+def test_pair_row_reads_back_from_its_wiring(pattern, nf, dummies):
+    primitive, cell = pair(pattern, nf, dummies)
+    measured = readback.units(cell)
+    readback.compare({"kind": "pair", "pattern": pattern, "A": {"fingers": nf, "w": 1.0, "l": 0.13, "device": "sg13_lv_nmos"},
+                      "B": {"fingers": nf, "w": 1.0, "l": 0.13}, "dummy": {"fingers": 2 * dummies, "left": dummies, "right": dummies}},
+                     measured)
+    readback.centroid_match(measured, offset=primitive.centroid_offset())
+    if pattern == "AB":
         with pytest.raises(ReadbackError, match="^centroid x"):
             readback.centroid_match(measured)
 
 
-@pytest.mark.parametrize("shift, axis", [((GRID, 0.0), "x"), ((-GRID, 0.0), "x"), ((0.0, GRID), "y"), ((0.0, -GRID), "y")])
+@pytest.mark.parametrize("shift, axis", [((5, 0), "x"), ((-5, 0), "x"), ((0, 5), "y"), ((0, -5), "y")])
 def test_unit_moved_one_grid_step_fails(shift, axis):
-    # units 0 and 3 are A, so moving unit 3 moves A's centroid by half a grid step
-    measured = readback.units(composite("ABBA", Mosfet(w=1.0, nf=2), shift={3: shift}))
+    # the last A unit of ABBA moves, so A's centroid moves by half a grid step
+    _, cell = pair("ABBA", 4, 0)
+    units_by_role(cell, "A")[-1].transform(db.Trans(db.Vector(*shift)))
     with pytest.raises(ReadbackError, match=rf"^centroid {axis}:"):
-        readback.centroid_match(measured)
+        readback.centroid_match(readback.units(cell))
 
 
 def test_centroid_lies_at_the_gates():
-    measured = readback.units(composite("AB", Mosfet(w=1.0, nf=1)))
-    gate = Mosfet(w=1.0, nf=1).gate_x(0) + 0.13 / 2
+    primitive, cell = pair("AB", 1, 0)
+    measured = readback.units(cell)
+    unit = primitive.unit
+    gate = unit.gate_x(0) + unit.l / 2 - unit.bbox()[0]
+    pitch = unit.bbox()[2] - unit.bbox()[0] + 1.0
     assert measured["A"]["centroid"] == pytest.approx((gate, 0.5), abs=1e-9)
-    assert measured["B"]["centroid"] == pytest.approx((gate + 10.0, 0.5), abs=1e-9)
+    assert measured["B"]["centroid"] == pytest.approx((gate + pitch, 0.5), abs=1e-9)
+
+
+# roles from the wiring
+
+
+def test_roles_hold_without_instance_properties():
+    _, cell = pair("ABBA", 4, 2)
+    with_properties = readback.units(cell)
+    for instance in list(cell.each_inst()):
+        instance.clear_properties()
+    assert not any(instance.has_prop_id() for instance in cell.each_inst())
+    assert readback.units(cell) == with_properties
+
+
+def test_gates_and_drains_swapped_give_the_other_pattern():
+    primitive, cell = pair("ABBA", 4, 1)
+    for instance in list(cell.each_inst()):
+        instance.clear_properties()
+    assert not any(instance.has_prop_id() for instance in cell.each_inst())
+    relabel(cell, {"ga": "gb", "gb": "ga", "da": "db", "db": "da", "sa": "sb", "sb": "sa"})
+    measured = readback.units(cell)
+    assert measured["pattern"] == "BAAB"
+    with pytest.raises(ReadbackError, match="pattern: expected 'ABBA', measured 'BAAB'"):
+        checks.check(primitive, cell)
+
+
+def test_property_that_disagrees_with_the_wiring_fails():
+    _, cell = pair("ABBA", 4, 1)
+    units_by_role(cell, "A")[0].set_property(1, "B")
+    with pytest.raises(ReadbackError, match="marked B in its GDS property but wired as A"):
+        readback.units(cell)
+
+
+def test_unknown_role_property_fails():
+    _, cell = pair("AB", 1, 0)
+    next(instance for instance in cell.each_inst() if instance.property(1) == "A").set_property(1, "C")
+    with pytest.raises(ReadbackError, match="marked C in its GDS property but wired as A"):
+        readback.units(cell)
+
+
+def test_gate_on_the_wrong_track_fails():
+    _, cell = pair("ABBA", 4, 0)
+    relabel(cell, {"ga": "gb", "gb": "ga"})
+    with pytest.raises(ReadbackError, match=r"gate on gb, but its sources and drains reach da, sa"):
+        readback.units(cell)
+
+
+def test_unlabelled_gate_fails():
+    _, cell = pair("ABBA", 4, 0)
+    relabel(cell, {"ga": "x_unused"})
+    with pytest.raises(ReadbackError, match="its gate is on x_unused, not on ga, gb or a bulk net"):
+        readback.units(cell)
+
+
+def test_shorted_gate_tracks_fail():
+    primitive, cell = pair("ABBA", 4, 0)
+    x1, y1, x2, y2 = primitive.terminals()["ga"].box
+    draw.label(cell, "Metal2", "gb", x2 - 0.1, (y1 + y2) / 2)
+    with pytest.raises(ReadbackError, match="its gate is on ga,gb"):
+        readback.units(cell)
+
+
+def test_unwired_transistor_fails():
+    _, cell = pair("AB", 1, 0)
+    Mosfet(w=1.0, nf=1).place(cell, (40.0, 0.0))
+    with pytest.raises(ReadbackError, match="not one labelled port"):
+        readback.units(cell)
 
 
 # units and fingers
 
 
-def test_units_count_dummies():
-    measured = readback.units(composite("ABBA", Mosfet(w=2.8, nf=4), Mosfet(w=2.8, nf=2, joined=True)))
-    assert measured["dummy"]["fingers"] == 4
-    assert measured["dummy"]["units"] == 2
+def test_units_count_dummies_at_each_end():
+    _, cell = pair("ABBA", 4, 2)
+    measured = readback.units(cell)
+    assert (measured["dummy"]["fingers"], measured["dummy"]["units"]) == (4, 2)
+    assert (measured["dummy"]["left"], measured["dummy"]["right"]) == (2, 2)
     assert measured["A"]["units"] == 2
 
 
-@pytest.mark.parametrize("pattern", ["AA", "BB"])
-def test_pair_without_a_role_fails(pattern):
-    with pytest.raises(ReadbackError, match="no unit with role"):
-        readback.units(composite(pattern, Mosfet(w=1.0, nf=1)))
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_dummies_at_one_end_are_counted_there(monkeypatch, end):
+    def one_end(pattern, dummies):
+        ends = ["dummy", "dummy"] if dummies else []
+        return ends + list(pattern) if end == "left" else list(pattern) + ends
+
+    monkeypatch.setattr(diffpair, "row_order", one_end)
+    primitive, cell = pair("ABBA", 4, 2)
+    measured = readback.units(cell)
+    other = "right" if end == "left" else "left"
+    assert (measured["dummy"][end], measured["dummy"][other]) == (4, 0)
+    with pytest.raises(ReadbackError, match=rf"dummy\.{other}: expected 2, measured 0"):
+        checks.check(primitive, cell)
 
 
-def test_unknown_role_fails():
-    top = composite("AB", Mosfet(w=1.0, nf=1))
-    next(top.each_inst()).set_property(1, "C")
-    with pytest.raises(ReadbackError, match="role 'C'"):
-        readback.units(top)
+def test_a_second_row_is_reported():
+    primitive, cell = pair("AB", 1, 0)
+    unit = next(instance for instance in cell.each_inst() if instance.property(1) == "A")
+    unit.transform(db.Trans(db.Vector(0, 20000)))
+    with pytest.raises(ReadbackError):
+        checks.check(primitive, cell)
 
 
 @pytest.mark.parametrize("other, figure", [(Mosfet(w=0.8, nf=2), "w"), (Mosfet(w=1.2, nf=2), "w"), (Mosfet(w=1.0, l=0.15, nf=2), "l")])
@@ -153,14 +236,6 @@ def test_unequal_fingers_are_reported(other, figure):
     other.place(top, (10.0, 0.0))
     with pytest.raises(ReadbackError, match=rf"unequal {figure}"):
         readback.mosfet(top)
-
-
-def test_unequal_units_of_one_role_are_reported():
-    top = composite("AB", Mosfet(w=1.0, nf=1))
-    cell = Mosfet(w=0.8, nf=1).layout(top.layout())
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(30.0, 0.0))).set_property(1, "A")
-    with pytest.raises(ReadbackError, match="role A: fingers of unequal w"):
-        readback.units(top)
 
 
 def test_mixed_n_and_p_fails():

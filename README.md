@@ -4,20 +4,20 @@ critra draws matched RF layout primitives for the IHP SG13G2 PDK. Each primitive
 
 ## Setting up
 
+On a fresh clone two commands are needed, and each can be the first one run:
+
 ```
-make install
 make cells
-```
-
-`make install` installs the pinned Python dependencies and critra itself into the interpreter named by `PYTHON` (default `python3`, Python 3.11). `make cells` builds every parameter file in `cells/` into `build/cells/`, one GDS and one SPICE file per cell.
-
-The tests and the sign-off run with
-
-```
 make test
 ```
 
-This runs pytest, builds the cells and then `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` from `signoff` means signed off, so the target fails on any other verdict. An open or partial verdict counts as a failure here, even though `signoff` itself exits with 0 for both.
+`make cells` builds the venv under `build/venv` if it is missing, with critra and its pinned dependencies on Python 3.11, and then builds every parameter file in `cells/` into `build/cells/`, one GDS and one SPICE file per cell. `make test` runs pytest, builds the cells and then runs `signoff run` on each configuration in `CONFIGS` (today only `signoff/primitives.toml`), with its log in `build/NAME.signoff.log`.
+
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off, so `make test` fails on any other verdict. An open or partial verdict counts as a failure here, even though `signoff` itself exits with 0 for both.
+
+The Python 3.11 used for the venv is `$PYTHON_EXE` if it is set and works, otherwise the first working `python3.11` or `python3` on PATH. Editing `pyproject.toml` or the Makefile reinstalls into the venv on the next run, and `make clean` leaves the venv in place.
+
+The command line is then reached by activating the venv with `. build/venv/bin/activate`, or by calling `build/venv/bin/critra` directly.
 
 The project needs these tools on the machine:
 
@@ -32,33 +32,40 @@ The project needs these tools on the machine:
 
 Every ngspice run needs `PDK=ihp-sg13g2` in its environment. The Makefile exports it, and the tests set it themselves.
 
-CI runs `.ci/run`, which makes a venv under `build/venv`, runs `make install` and `make test` in it and prints the pending list at the end.
+CI runs `.ci/run`, which runs `make test` on a fresh clone with an empty HOME and prints the pending list at the end.
 
 ## Drawing one cell
 
-The `critra cell` command draws one primitive from options given on the command line and writes `DIR/NAME.gds` and `DIR/NAME.spice`. For example, a common-centroid pair of two 16-finger devices (2 um fingers, L = 0.13 um) in ABBA order, with two dummy fingers at each end and a ptap ring, is drawn with
+The `critra cell` command draws one primitive from options given on the command line and writes `NAME.gds` and `NAME.spice`. For example, a common-centroid pair of two 16-finger devices (2 um fingers, L = 0.13 um) in ABBA order, with two dummy fingers at each end and a ptap ring, is drawn with
 
 ```
-critra cell diffpair --dev sg13_lv_nmos --w 2 --l 0.13 --nf 16 --pattern ABBA --dummies 2 --ring ptap -o build/demo
+critra cell diffpair --dev sg13_lv_nmos --w 2 --l 0.13 --nf 16 --pattern ABBA --dummies 2 --ring ptap
 ```
 
-Unless `--name` is given, the cell name is made from the parameters, so this run writes `build/demo/pair_nmos_w2_l0p13_nf16_ABBA_d2_ptap.gds` and the matching `.spice`. `critra build FILE... -o DIR` does the same for parameter files such as those in `cells/`.
+The files are written to the current folder unless `-o DIR` is given, and the command prints the paths it wrote. Unless `--name` is given, the cell name is made from the parameters, so this run writes `pair_nmos_w2_l0p13_nf16_ABBA_d2_ptap.gds` and the matching `.spice`. `critra build FILE... -o DIR` does the same for parameter files such as those in `cells/`.
+
+A guard ring is drawn around a device with `--ring` on `mosfet`, `diffpair` and `capreplica`. `critra cell viastack` and a bare `critra cell guardring --box ...` are refused, because a cell without a device cannot pass the lvs step of `signoff` ("the schematic holds no device").
+
+## Checking a stored cell
+
+`critra check CELL.gds PARAMS.toml` reads a stored GDS back against a cell file, such as one in `cells/`, and exits with 2 on the first difference, which it prints. This also catches a GDS that was edited after it was written and one whose instance properties were stripped. For example
+
+```
+critra check build/cells/diffpair.gds cells/diffpair.toml
+```
 
 ## Folders
 
 | folder | contents |
 |---|---|
-| `critra/` | the package: primitives, models, read-back, own checks, extraction, RF post-processing and the command line |
+| `critra/` | the package: primitives, bulk ties and rings, read-back, own checks, the hand estimates of cn_ratio and W_opt, and the command line |
 | `cells/` | one parameter file for each signed-off primitive instance |
-| `design/lna/` | the LNA's sizes, schematic, layout script and benches |
-| `models/` | the inductor model library for ngspice |
-| `rules/` | own rule scripts (LU.b and wide-metal spacing) |
+| `design/lna/` | the LNA sizes (`sizes.toml`), the core testbench `core.sp` and the replica study `cn_study.py` |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest modules, one for each primitive |
 | `tests/cases/` | test inputs written by the project |
-| `tests/fixtures/` | test inputs taken from elsewhere |
 | `tests/faults/` | the planted-fault patches |
-| `doc/` | datasheets, the design review table and short reports |
+| `doc/` | reports (no datasheets yet) |
 | `build/` | everything generated, never committed |
 
 Parts that are not built or not passing yet are listed in `signoff/pending`, one row each with the reason.
