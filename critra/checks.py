@@ -16,13 +16,14 @@ def _device_figures(device: Mosfet) -> dict:
     return {"fingers": device.nf, "w": device.w, "l": device.l, "device": device.device}
 
 
-def _row(measured: dict, kind: str, pattern: str, fingers: int, device: Mosfet, dummies: int, offset: float) -> None:
-    """One row as drawn: its kind, the order of A and B by wiring, the devices, the dummies at each end, and the centroids."""
-    figures = {"fingers": fingers, "w": device.w, "l": device.l, "device": device.device}
+def _row(measured: dict, kind: str, pattern: str, fingers: int, device: str, w: float, l: float, dummies: int,
+         offset: float) -> None:
+    """One row as its parameters ask: its kind, the order of A and B by wiring, the devices, the dummies at each end, and the centroids."""
+    figures = {"fingers": fingers, "w": w, "l": l, "device": device}
     expected = {"kind": kind, "pattern": pattern, "A": figures, "B": figures,
                 "dummy": {"fingers": 2 * dummies, "left": dummies, "right": dummies}}
     if dummies:
-        expected["dummy"]["device"] = device.device
+        expected["dummy"]["device"] = device
     readback.compare(expected, measured)
     readback.centroid_match(measured, offset=offset)
 
@@ -48,7 +49,8 @@ def check(primitive, cell: db.Cell) -> None:
         rows = readback.rows(cell)
         if len(rows) != 1:
             raise readback.ReadbackError(f"rows: expected the pair's one row, measured {len(rows)}")
-        _row(rows[0], "pair", primitive.pattern, primitive.nf, primitive.unit, primitive.dummies, primitive.centroid_offset())
+        _row(rows[0], "pair", primitive.pattern, primitive.nf, primitive.device, primitive.w, primitive.l, primitive.dummies,
+             primitive.centroid_offset())
         if primitive.ring:
             _ring(cell, primitive.ring)
     elif isinstance(primitive, LnaCore):
@@ -56,9 +58,10 @@ def check(primitive, cell: db.Cell) -> None:
         if [row["kind"] for row in rows] != ["pair", "replica"]:
             raise readback.ReadbackError(f"rows: expected the pair below the replicas, measured {[row['kind'] for row in rows]}")
         pair, replicas = rows
-        _row(pair, "pair", primitive.pattern, primitive.m1.nf, primitive.m1, primitive.dummies, primitive.pair.centroid_offset())
+        m1 = primitive.m1
+        _row(pair, "pair", primitive.pattern, m1.nf, m1.device, m1.w, m1.l, primitive.dummies, primitive.pair.centroid_offset())
         offset = row_offset(primitive.replica_unit, primitive.pattern)
-        _row(replicas, "replica", primitive.pattern, primitive.cn_fingers, primitive.m1, primitive.dummies, offset)
+        _row(replicas, "replica", primitive.pattern, primitive.cn_fingers, m1.device, m1.w, m1.l, primitive.dummies, offset)
         _ring(cell, "ptap")
     elif isinstance(primitive, ViaStack):
         measured = readback.stack(cell)
