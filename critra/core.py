@@ -1,6 +1,7 @@
 """The LNA's core cell: the input pair and its two cross-coupled replica capacitors in one ptap ring."""
 
 import dataclasses
+import math
 
 import klayout.db as db
 
@@ -152,17 +153,22 @@ class LnaCore(Primitive):
         return "\n".join(lines) + "\n"
 
 
-def free_x(taken: list[float], low: float, high: float, step: float = 0.1) -> float:
-    """The point of [low, high] nearest its middle that keeps CLEAR from every taken stub."""
-    middle = (low + high) / 2
+def free_x(taken: list[float], low: float, high: float) -> float:
+    """The grid point of [low, high] nearest its middle that keeps CLEAR from every taken stub; the lower x on a tie."""
     if high < low:
         raise ParameterError(f"no room for a replica stub between x = {low:g} and {high:g} um")
-    candidates = sorted((tech.snap(low + index * step) for index in range(int((high - low) / step) + 1)),
-                        key=lambda x: abs(x - middle))
-    for x in candidates:
-        if all(abs(x - other) >= CLEAR for other in taken):
-            return x
-    raise ParameterError(f"no room for a replica stub between x = {low:g} and {high:g} um clear of the pair's stubs")
+    middle = (low + high) / 2
+    grid = tech.rule("grid")
+    snap_down = lambda value: round(math.floor(value / grid + 1e-9) * grid, 6)
+
+    # the answer is the middle, or it lies just CLEAR from a taken stub, or at an end
+    candidates = {tech.snap(middle), tech.snap_up(low), snap_down(high)}
+    for other in taken:
+        candidates |= {snap_down(other - CLEAR), tech.snap_up(other + CLEAR)}
+    legal = [x for x in candidates if low - 1e-9 <= x <= high + 1e-9 and all(abs(x - other) >= CLEAR - 1e-9 for other in taken)]
+    if not legal:
+        raise ParameterError(f"no room for a replica stub between x = {low:g} and {high:g} um clear of the pair's stubs")
+    return min(legal, key=lambda x: (round(abs(x - middle), 6), x))
 
 
 def shifts(limit: float, step: float = 0.05):

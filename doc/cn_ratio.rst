@@ -8,13 +8,68 @@ The replica works because both capacitors are overlap capacitance at the same bi
 Testbench
 ---------
 
-The testbench is ``design/lna/core.sp``. It biases the core as the LNA will, with both gates at 0.547 V, drains at the supply and sources at ground. At tt this gives M1 1.556 mA per side, the plan's 3.1 mA in all. An .ac analysis at 5.8 GHz puts a 1 V signal on one drain while every gate is held at AC ground. With the signal on da, the imaginary part of the current into gb over that into ga is CNb over Cgd of M1a, including any wiring the extraction adds between those nets.
+The testbench is ``design/lna/core.sp``. It biases the core as the LNA will, with both gates at 0.547 V, drains at the supply and sources at ground. At tt this gives M1 1.556 mA per side, about 3.1 mA for the pair (table below). An .ac analysis at 5.8 GHz puts a 1 V signal on one drain while every gate is held at AC ground. With the signal on da, the imaginary part of the current into gb over that into ga is CNb over Cgd of M1a, including any wiring the extraction adds between those nets.
 
 The deck holds two copies of the core, one driven on da and one on db, so a single .ac run measures both sides. It prints ``cn_ratio`` once for each side, and signoff judges both values. We do not average the two sides because an asymmetric layout could then hide one failing side. It also prints ``id_ma`` (drain current of M1a), ``cgd_ff`` and ``cn_ff`` (the two capacitances on the da side) for the datasheet.
 
 The run stops with an error and prints no ratio if M1 carries under 0.5 mA, if the analysis did not run at 5.8 GHz, or if any of the four capacitances is not positive. A failed .ac leaves one of these conditions behind.
 
-The gate voltage is held at every corner rather than made to follow it. Over 0.45 V to 0.65 V the ratio moved by less than 0.01 at every corner (1.018 to 1.012 at tt, 1.017 to 1.009 at fast_hot), so any gate voltage the bias mirror sets gives the same figure. A fixed gate keeps the testbench free of a bias circuit that is not designed yet. Note that the drain current at a fixed gate spreads more than the mirror will allow, so ``id_ma`` is not a power figure.
+The gate voltage is held at every corner rather than made to follow it, because the ratio hardly depends on it. From 0.484 V to 0.65 V the ratio moved by at most 0.007 at any corner in each of the three netlist forms of the finger study below (0.003 in the split form), so any gate voltage the bias mirror sets gives the same figure. The table gives two of the forms at 16 replica fingers.
+
+.. list-table:: cn_ratio at 16 replica fingers over gate voltage, as written (``pre_layout=1``) / split
+   :header-rows: 1
+
+   * - vg (V)
+     - tt
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - id at tt (mA)
+     - id at slow_hot (mA)
+   * - 0.484
+     - 1.018 / 1.000
+     - 1.018 / 1.000
+     - 1.017 / 1.000
+     - 1.016 / 0.999
+     - 0.737
+     - 0.503
+   * - 0.5
+     - 1.017 / 1.000
+     - 1.018 / 1.000
+     - 1.017 / 1.000
+     - 1.016 / 0.999
+     - 0.908
+     - 0.632
+   * - 0.547
+     - 1.016 / 1.000
+     - 1.017 / 1.000
+     - 1.015 / 0.999
+     - 1.014 / 0.998
+     - 1.556
+     - 1.126
+   * - 0.6
+     - 1.014 / 0.999
+     - 1.015 / 0.999
+     - 1.013 / 0.998
+     - 1.012 / 0.997
+     - 2.606
+     - 1.928
+   * - 0.65
+     - 1.012 / 0.998
+     - 1.013 / 0.998
+     - 1.011 / 0.997
+     - 1.009 / 0.996
+     - 3.961
+     - 2.970
+
+Below 0.484 V the testbench refuses to run at slow_hot, because M1 carries under 0.5 mA there. At 0.483 V only slow_hot refuses, and at 0.45 V tt refuses as well, while fast_cold (0.571 mA) and fast_hot (1.567 mA) still run. The table and these limits were printed by::
+
+    python3 design/lna/cn_study.py --fingers 16 16 --vg 0.484 0.5 0.547 0.6 0.65
+    python3 design/lna/cn_study.py --fingers 16 16 --vg 0.45 0.483
+
+``--vg`` runs the whole study once for each gate voltage by rewriting the testbench's ``.param vg`` line, and without it the study runs at the testbench's own 0.547 V. A corner that does not bias shows ``no bias`` in place of its ratio, and the study names it at the end and exits with status 1, so the second command fails by design.
+
+A fixed gate keeps the testbench free of a bias circuit that is not designed yet. Note that the drain current at a fixed gate spreads more than the mirror will allow, so ``id_ma`` is not a power figure. The drain currents at 0.547 V below were printed by the finger study's command (``--fingers 12 20``).
 
 .. list-table:: Drain current of M1 per side at 0.547 V
    :header-rows: 1
@@ -78,14 +133,14 @@ The table was made from the repository's root with::
 
     python3 design/lna/cn_study.py --fingers 12 20
 
-It runs one ngspice process for each form, corner and count (108 in all, about 20 s), each in its own folder under ``build/cn_study`` with the kit's ``.spiceinit`` beside the deck, ``PDK=ihp-sg13g2`` and one thread. The decks are ``design/lna/core.sp`` with the corner's model sections and the core netlist written by ``LnaCore``.
+It runs one ngspice process for each form, corner and count (108 in all, about 20 s), each in its own folder under ``build/cn_study/vg0.547`` with the kit's ``.spiceinit`` beside the deck, ``PDK=ihp-sg13g2`` and one thread. The decks are ``design/lna/core.sp`` with the corner's model sections and the core netlist written by ``LnaCore``.
 
 Recommended count
 -----------------
 
 We recommend 16 replica fingers, the present value in the sizes file. It gives 0.998 to 1.000 in the split form that the extraction will simulate and 1.014 to 1.024 in the other two. One finger moves the ratio by about 0.062, so 15 or 17 would leave only 0.02 to 0.04 of margin on one side. With 16 fingers, the extracted wiring can add about 4 fF (10 % of Cgd) between a drain and the opposite gate, or between a drain and its own gate, before the row fails.
 
-The drawn layout of the core (``make cells``) was extracted by Magic inside ``signoff run signoff/primitives.toml`` and run through the same testbench at every corner, which printed the values below. The extracted netlist writes every finger as its own device with ``pre_layout=0``, as the split form assumed, and adds wiring of 3.43 fF from da to ga and 2.42 fF from da to gb (3.17 fF from db to gb and 2.63 fF from db to ga). The wiring lowers the ratio slightly and makes the two sides differ by 0.01.
+The drawn layout of the core (``make cells``) was extracted by Magic inside ``signoff run signoff/primitives.toml`` and run through the same testbench at every corner, which printed the values below. They come from that run on the present layout, and agree to the third decimal with the run made before the replica stubs could sit exactly 0.6 um (``CLEAR``) from the pair's stubs. The extracted netlist writes every finger as its own device with ``pre_layout=0``, as the split form assumed, and adds wiring of 3.43 fF from da to ga and 2.42 fF from da to gb (3.17 fF from db to gb and 2.63 fF from db to ga). The wiring lowers the ratio slightly and makes the two sides differ by 0.01.
 
 .. list-table:: cn_ratio on the extracted layout, 16 replica fingers
    :header-rows: 1
@@ -139,6 +194,8 @@ The overlap region depletes when the gate is below the drain. The model puts its
    * - wot, dwq
      - -10 nm and -10 nm
 
+The hand values below were printed by ``python3 -m critra.overlap`` with ``--pre-layout 1``, ``--pre-layout 0`` and ``--pre-layout 0 --split``, and the simulated ones by the finger study's command. The kit values above are the inputs the same commands print (``--process ss`` and ``--process ff`` for the corner factor of ``toxovo``).
+
 .. list-table:: Hand estimate against the testbench, tt, 16 replica fingers
    :header-rows: 1
 
@@ -159,6 +216,6 @@ The overlap region depletes when the gate is below the drain. The model puts its
      - 40.82 / 40.40
      - 1.000 / 1.000
 
-The hand values lie within 2 % of the simulation. ``tests/test_overlap.py`` holds them to 10 % of a fresh simulation, which catches a factor of 2 in either capacitance even though the ratio alone would not show it. To print the estimate and the inputs it read::
+The hand values lie within 2 % of the simulation. ``tests/test_overlap.py`` holds Cgd, CN and the ratio each to 10 % of a fresh simulation at 8, 16 and 24 replica fingers, for all three forms. At 16 fingers the ratio is close to 1, where a ratio taken upside down or Cgd and CN swapped would still agree, so the 8 and 24 finger cases are there to catch those. They put the ratio near 0.5 and 1.5 (0.525, 0.536 and 0.500 at 8 fingers and 1.507, 1.511 and 1.499 at 24 at tt, printed by ``python3 design/lna/cn_study.py --fingers 8 8`` and ``--fingers 24 24``). To print the estimate and the inputs it read::
 
     python3 -m critra.overlap --pre-layout 0 --split

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The LNA is a pseudo-differential common-source stage without a cascode, neutralised by cross-coupled replica capacitors and matched with on-chip spirals. Before layout, the plan was checked against concrete cases that would make a correct-looking design fail on silicon or in sign-off. Most of them were worked on schematic models of the core with the kit's transistor models and ideal passives. Each finding below was checked against the kit or the ``signoff`` manual before the plan was changed.
+The LNA is a pseudo-differential common-source stage without a cascode, neutralised by cross-coupled replica capacitors and matched with on-chip spirals. Before layout, the plan was reviewed against concrete cases that would make a correct-looking design fail on silicon or in sign-off. Each finding below was checked against the kit or the ``signoff`` manual before the plan was changed.
 
-The last column names the test or run that shows the finding is handled. A row reads "not yet covered" until that test exists and passes.
+Note that every figure on this page is an estimate from the plan's review, worked on models outside this repository (schematic models of the core with the kit's transistor models and ideal passives). None of them is a run of this repository, which has no LNA benches, spirals or bias circuit yet. They tell us where to look, and the design is judged only by the runs that replace them.
+
+The last column of the findings names the test or run that will show the finding is handled once it is built, with its key in the sign-off pending list (``signoff/pending``). A row stays "not built yet" until that test exists and passes.
 
 Findings
 --------
@@ -18,69 +20,69 @@ Findings
      - what the design does
      - covered by
    * - 1
-     - The common mode is unstable. In common mode the replicas add to Cgd (about 67 fF of feedback in all), and the centre-tapped Ls degenerates the common mode only by its leakage inductance L(1 - k). The core model had a common-mode K of 0.2 to 0.6 and \|Scc11\| of 1.2 to 1.4 near the band at every corner.
+     - The common mode is unstable. In common mode the replicas add to Cgd (about 67 fF of feedback in all), and the centre-tapped Ls degenerates the common mode only by its leakage inductance L(1 - k). The review's schematic model of the core had a common-mode K of 0.2 to 0.6 and \|Scc11\| of 1.2 to 1.4 near the band at every corner.
      - high
-     - Rcs and Rcd (``rppd``) sit in the centre taps of Ls and Ld. They carry no differential current, so they damp the common mode alone. In the model 30 ohm in the Ld tap and 20 ohm in the Ls tap raised the common-mode K to 1.08 for 1.2 dB of differential gain. Both are sized on the schematic before layout, and ``kcc_min`` of the wide bench is a binding row at every corner and in 40 samples.
-     - not yet covered
+     - Rcs and Rcd (``rppd``) sit in the centre taps of Ls and Ld. They carry no differential current, so they damp the common mode alone. In that model 30 ohm in the Ld tap and 20 ohm in the Ls tap raised the common-mode K to 1.08 for 1.2 dB of differential gain. Both are sized on the schematic before layout, and ``kcc_min`` of the wide bench is a binding row at every corner and in 40 samples.
+     - ``spec:k_common`` (``wide.kcc_min``) at every corner, not built yet (``lna:spec``)
    * - 2
-     - The kit's spiral symbols do not fit a subcircuit with our own pin order. They netlist ``X.. p m sub inductor`` and ``X.. LA LC LB sub inductor3`` and append ``m=``. A ``.subckt inductor3 LA LB LC`` stops ngspice with "Too many parameters", and with only the pin count corrected the source of M1b lands on the centre tap.
+     - The kit's spiral symbols do not fit a subcircuit with our own pin order. They netlist ``X.. p m sub inductor`` and ``X.. LA LC LB sub inductor3`` and append ``m=``. In the review, a ``.subckt inductor3 LA LB LC`` stopped ngspice with "Too many parameters", and with only the pin count corrected the source of M1b landed on the centre tap.
      - high
      - The subcircuits are ``inductor LA LB SUB`` and ``inductor3 LA LC LB SUB``, in the kit's order, with the substrate pin on the ring ground and no ``m=``. A test netlists one instance of each kind, simulates it and runs the kit's LVS deck on its layout.
-     - not yet covered
+     - a netlist, simulation and LVS test of one ``inductor`` and one ``inductor3``, not built yet (``critra:model:spice``)
    * - 3
      - LVS cannot see a split ground. Each half of a split ptap ring taps the substrate, and both the kit's deck and ``signoff`` join nets through the substrate, so the two halves extract as one VSS. Unjoined ground pads are what made the chips of "Design of a Low-voltage (0.7 V) Transformer-feedback LNA for Wireless LAN and a UWB LNA for UWB Systems" fail (sections 2.4.3, 3.4.3 and 4.1).
      - high
      - An own ground check requires every VSS port to be joined to the others through metal alone and ignores substrate ties. The planted ground-split fault is aimed at this check rather than at LVS.
-     - not yet covered
+     - the ground check and the ground-split fault, not built yet (``critra:check:ground``, ``critra:fault:ground_split``)
    * - 4
      - A shape-by-shape mirror check fails every correct LNA. CN+ and CN- cross on the symmetry axis and the spiral underpasses lie on it, so a strip drawn in TopMetal2 on one side has its image in TopMetal1.
      - medium
      - The mirror check compares instances (position, orientation and parameters) and partner nets. Crossovers lie in crossover windows declared in the parameter set and printed in the report. Two planted faults guard it: one half shifted, and a device moved inside a window.
-     - not yet covered
+     - the mirror check with the half-shifted and crossover-moved faults, not built yet (``critra:check:mirror``, ``critra:fault:half_shifted``, ``critra:fault:crossover_moved``)
    * - 5
      - Shorting the outputs does not give a gain failure. With outp and outn on one node Sdd21 is zero and prints as -inf, and a short drawn in the layout alone makes the own extraction differ from the schematic, so the spec rows cannot run. A crash does not count as a catch.
      - medium
      - There are two faults. A short in the layout alone must fail lvs. A short in the sizes file, which both views carry, must fail ``spec:gain``, and the bench prints a finite floor of -100 dB instead of -inf.
-     - not yet covered
+     - the two output-short faults, not built yet (``critra:fault:outputs_shorted_layout``, ``critra:fault:outputs_shorted_sizes``)
    * - 6
      - Figures in dB fail as printed. ``signoff`` fails a figure that meets a lone max only by being negative unless the bench lists it under ``as_printed``, so ``s11_max_db`` and ``s12_max_db`` would fail on a good design.
      - medium
      - The sp bench lists ``s11_max_db``, ``s12_max_db`` and ``s22_max_db`` under ``as_printed``.
-     - not yet covered
+     - ``spec:s11`` and ``spec:s12`` on a good design, not built yet (``lna:spec``)
    * - 7
      - The own TopMetal2 wide-space check would flag every spiral, whose 8 um lines are 3 um apart. The kit runs TM2.bR only outside the IND marker.
      - medium
      - The own check takes the kit's scope and skips TopMetal2 inside the IND marker. Rule tests place a case just inside and just outside the marker.
-     - not yet covered
+     - the rule tests of the own wide-space check, not built yet (``critra:rules:wide_space``)
    * - 8
-     - The half-turn fault on the degeneration spiral may not fail S11. A 2-turn Ls cut to 1 turn keeps 0.43 of its inductance, and with 15 ohm of gate-inductor loss a re-tuned model still met S11 at every corner. A 1-turn Ls cannot be halved at all.
+     - The half-turn fault on the degeneration spiral may not fail S11. A 2-turn Ls cut to 1 turn keeps 0.43 of its inductance, and with 15 ohm of gate-inductor loss a re-tuned review model still met S11 at every corner. A 1-turn Ls cannot be halved at all.
      - medium
      - The faulted S11 is simulated at every corner before the patch is committed. Where it still passes, the fault is kept and reported as a miss. The design is not weakened to make the fault visible.
-     - not yet covered
+     - the half-turn fault against ``spec:s11`` at every corner, not built yet (``critra:fault:half_turns``)
    * - 9
-     - Power exceeds 6 mW at a corner that was not in the set. With 3.3 mA at tt, a resistor-fed mirror drew 4.84 mA (6.38 mW) and a constant-gm reference 4.62 mA (6.09 mW) at ff, bcs, 1.32 V and 85 C. The only high-supply corner was cold, while the current rises most when hot.
+     - Power exceeds 6 mW at a corner that was not in the set. In the review's bias models, with 3.3 mA at tt, a resistor-fed mirror drew 4.84 mA (6.38 mW) and a constant-gm reference 4.62 mA (6.09 mW) at ff, bcs, 1.32 V and 85 C. The only high-supply corner was cold, while the current rises most when hot.
      - high
      - A fourth locked corner, ``fast_hot`` (ff, bcs, 1.32 V, 85 C), sets the power budget. The plan takes about 3.1 mA at tt with a resistor-fed mirror, which allows at most 4.55 mA at ``fast_hot``. A reference whose current does not climb with temperature and supply would allow more at tt.
-     - not yet covered
+     - ``spec:power`` at ``fast_hot``, not built yet (``lna:spec``)
    * - 10
-     - Spiral capacitance kept inside the pi model makes the own extraction fail the ``signoff`` rule that it holds at least half of Magic's wiring capacitance. Magic counts 242 fF for one 6 nH gate spiral, and the four spirals carry 0.9 to 1.2 pF. A plate-only estimate reached 21 % of Magic's figure.
+     - Spiral capacitance kept inside the pi model makes the own extraction fail the ``signoff`` rule that it holds at least half of Magic's wiring capacitance. In the review, Magic counted 242 fF for one 6 nH gate spiral, and the four spirals were estimated at 0.9 to 1.2 pF. A plate-only estimate reached 21 % of Magic's figure.
      - high
      - The model's capacitance is switched off by a model parameter in the extracted netlist, and the own extraction writes the area and fringe capacitance of the spiral metal as wiring. A test holds each spiral net against Magic's figure, and every spiral cell goes through pex.
-     - not yet covered
+     - the own extraction held against Magic on each spiral net, and pex of every spiral cell, not built yet (``critra:extract:own``, ``critra:cell:spiral``, ``lna:pex``)
    * - 11
-     - The match and gain budgets left out the spirals' own capacitance, 50 to 80 fF at each gate against 112 fF of device. With it Lg falls to 4 to 5 nH, Ls rises to 2 to 2.5 nH per side, and gain drops to 13.0 dB at tt and 12.2 dB at ``slow_hot`` before Cout and extraction losses.
+     - The match and gain budgets left out the spirals' own capacitance, which the review put at 50 to 80 fF at each gate against 112 fF of device. With it Lg falls to 4 to 5 nH, Ls rises to 2 to 2.5 nH per side, and the estimated gain drops to 13.0 dB at tt and 12.2 dB at ``slow_hot`` before Cout and extraction losses.
      - medium
      - Lg, Ls and Ld are sized with the spiral capacitance from the first schematic on. The gain margin is 13 dB at tt and 12 dB at ``slow_hot``.
-     - not yet covered
+     - ``spec:gain`` at every corner, not built yet (``lna:spec``)
 
-The noise, area and CI budgets closed. With 9 to 12 ohm per gate spiral the NF came to 1.3 to 1.7 dB, a mirror-symmetric floorplan needs 0.30 to 0.35 mm2, and the LNA sign-off needs 300 to 400 runs of 0.3 to 0.6 s plus 95 s per two-tone transient. The two tones are kept about 10 MHz apart, because at 1 MHz spacing one transient took about 16 minutes.
+The review's noise, area and CI estimates closed. With 9 to 12 ohm per gate spiral the estimated NF came to 1.3 to 1.7 dB, a mirror-symmetric floorplan was estimated at 0.30 to 0.35 mm2, and the LNA sign-off at 300 to 400 runs of 0.3 to 0.6 s plus 95 s per two-tone transient. The two tones are kept about 10 MHz apart, because at 1 MHz spacing one transient of the review's model took about 16 minutes. These figures come from outside this repository as well, and ``spec:nf``, ``spec:area`` and the CI time of the LNA sign-off will replace them.
 
-One worry did not hold. Magic sees a spiral as plain metal, which would make every spiral cell fail LVS. ``signoff`` compares a cell whose schematic holds an inductor through the kit's KLayout deck instead, and notes this in its report (``signoff help drawn``). A probe cell made of the kit's own ``inductor3`` PCell and a ptap passed drc, lvs and pex that way.
+One worry did not hold. Magic sees a spiral as plain metal, which would make every spiral cell fail LVS. ``signoff`` compares a cell whose schematic holds an inductor through the kit's KLayout deck instead, and notes this in its report (``signoff help drawn``). In the review, a probe cell made of the kit's own ``inductor3`` PCell and a ptap passed drc, lvs and pex that way. That probe cell is not part of this repository.
 
 Open cases
 ----------
 
-The cases below are estimates made on the plan and have not been simulated yet. Each is listed in ``signoff/pending`` under the key given, and its fix is part of the description of the part it concerns.
+The cases below are estimates made on the plan in the same review, and none has been simulated in this repository yet. Each is listed in ``signoff/pending`` under the key given, and its fix is part of the description of the part it concerns.
 
 .. list-table::
    :header-rows: 1

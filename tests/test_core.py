@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from critra import checks, readback, tech
+from critra import checks, draw, readback, tech
 from critra.core import CLEAR, LnaCore, free_x
 from critra.mosfet import Mosfet
 from critra.primitive import ParameterError
@@ -27,7 +27,8 @@ def test_readback_of_both_rows(m1, fingers, dummies):
     core = LnaCore(m1=m1, cn_fingers=fingers, dummies=dummies)
     cell = core.layout(tech.new_layout())
     checks.check(core, cell)
-    replicas = readback.units(cell.layout().cell("lna_core_cn"))
+    pair, replicas = readback.rows(cell)
+    assert (pair["kind"], replicas["kind"]) == ("pair", "replica")
     assert replicas["A"]["fingers"] == fingers
 
 
@@ -44,9 +45,26 @@ def test_replica_row_moved_off_centre_fails():
 def test_missing_replica_row_fails():
     core = LnaCore(m1=Mosfet(w=1.0, nf=8), cn_fingers=4, dummies=1)
     cell = core.layout(tech.new_layout())
-    cell.layout().cell("lna_core_cn").name = "renamed"
-    with pytest.raises(readback.ReadbackError, match="replica row"):
+    row = cell.layout().cell("lna_core_cn")
+    next(instance for instance in cell.each_inst() if instance.cell_index == row.cell_index()).delete()
+    with pytest.raises(readback.ReadbackError, match="expected the pair below the replicas"):
         checks.check(core, cell)
+
+
+def test_replica_plates_on_their_own_side_fail():
+    core = LnaCore(m1=Mosfet(w=1.0, nf=8), cn_fingers=4, dummies=1)
+    cell = core.layout(tech.new_layout())
+    for metal in ("Metal4",):
+        shapes = cell.shapes(draw.index(cell.layout(), metal, "text"))
+        for shape in list(shapes.each()):
+            shape.text_string = {"da": "db", "db": "da"}.get(shape.text_string, shape.text_string)
+    with pytest.raises(readback.ReadbackError, match="sources and drains reach"):
+        checks.check(core, cell)
+
+
+def test_core_refuses_a_p_device():
+    with pytest.raises(ParameterError, match="^device sg13_lv_pmos"):
+        LnaCore(m1=Mosfet(device="sg13_lv_pmos", w=1.0, nf=8), cn_fingers=4).check()
 
 
 def test_replica_fingers_must_split_over_the_pattern():
@@ -55,8 +73,41 @@ def test_replica_fingers_must_split_over_the_pattern():
 
 
 def test_free_x_keeps_clear_of_taken_stubs_either_side():
-    assert abs(free_x([5.0], 4.0, 6.0) - 5.0) >= CLEAR
-    assert abs(free_x([4.8], 4.0, 7.0) - 4.8) >= CLEAR
-    assert abs(free_x([6.2], 4.0, 7.0) - 6.2) >= CLEAR
+    assert round(abs(free_x([5.0], 4.0, 6.0) - 5.0), 6) >= CLEAR
+    assert round(abs(free_x([4.8], 4.0, 7.0) - 4.8), 6) >= CLEAR
+    assert round(abs(free_x([6.2], 4.0, 7.0) - 6.2), 6) >= CLEAR
     with pytest.raises(ParameterError):
         free_x([4.5, 5.5], 4.5, 5.5)
+
+
+# free_x: nearest the middle, not just clear
+
+@pytest.mark.parametrize("taken, expected", [
+    # middle 5.5 blocked from 4.7 to 5.9: 5.9 is 0.4 off the middle, 4.7 is 0.8
+    ([5.3], 5.9),
+    ([5.7], 5.1),
+])
+def test_free_x_takes_the_nearer_side(taken, expected):
+    assert free_x(taken, 4.0, 7.0) == expected
+
+
+@pytest.mark.parametrize("taken, low, high, expected", [
+    ([], 4.0, 7.0, 5.5),
+    ([4.6, 6.4], 4.0, 7.0, 5.5),
+    ([], 4.03, 5.03, 4.53),
+    ([], 4.0, 6.1, 5.05),
+])
+def test_free_x_keeps_a_free_middle(taken, low, high, expected):
+    assert free_x(taken, low, high) == expected
+
+
+# Candidates are searched from low upwards and sorted by distance with a stable sort,
+# so of two points equally far from the middle the lower x is returned.
+@pytest.mark.parametrize("taken, expected", [
+    # blocked from 4.6 to 6.4: both ends are 0.9 off the middle
+    ([5.2, 5.8], 4.6),
+    # blocked from 4.9 to 6.1: both ends are exactly CLEAR from the stub and 0.6 off the middle
+    ([5.5], 4.9),
+])
+def test_free_x_breaks_a_tie_to_the_left(taken, expected):
+    assert free_x(taken, 4.0, 7.0) == expected

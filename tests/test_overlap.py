@@ -31,18 +31,24 @@ def bias():
 
 # hand estimate against the simulation at tt
 
+@pytest.mark.parametrize("cn_fingers", [8, 16, 24])
 @pytest.mark.parametrize("variant, pre_layout, split", [
     ("pre_layout=1", 1, False),
     ("pre_layout=0", 0, False),
     ("pre_layout=0 split", 0, True),
 ])
-def test_estimate_against_simulation(run_folder, variant, pre_layout, split):
+def test_estimate_against_simulation(run_folder, variant, pre_layout, split, cn_fingers):
     cn_study = study()
     vg, tt = bias()
-    figures = cn_study.run(run_folder / "core", tt, cn_study.cell_netlist(16, variant))
+    figures = cn_study.run(run_folder / "core", tt, cn_study.cell_netlist(cn_fingers, variant))
+
+    # At 16 fingers the ratio is about 1, where an inverted ratio or swapped capacitances
+    # still agree. 8 and 24 fingers put it near 0.5 and 1.5 to catch both.
+    for simulated in figures["cn_ratio"]:
+        assert simulated == pytest.approx(cn_fingers / 16, rel=0.10)
 
     # 10 % catches a factor of 2 in either capacitance, which the ratio alone would hide
-    hand = overlap.estimate(overlap.load("tt", pre_layout), 32, 16, 2.8, vg - tt["vdd"], split)
+    hand = overlap.estimate(overlap.load("tt", pre_layout), 32, cn_fingers, 2.8, vg - tt["vdd"], split)
     assert hand.cgd * 1e15 == pytest.approx(figures["cgd_ff"][0], rel=0.10)
     assert hand.replica * 1e15 == pytest.approx(figures["cn_ff"][0], rel=0.10)
     for simulated in figures["cn_ratio"]:
@@ -164,3 +170,63 @@ def test_bench_guards(run_folder, edit, message):
     else:
         with pytest.raises(cn_study.StudyError, match=message):
             cn_study.run(run_folder / "core", tt, cell, bench_with(edit))
+
+
+# gate voltage sweep of the study
+
+def test_gate_replaced_in_the_testbench():
+    cn_study = study()
+    text = (ROOT / "design" / "lna" / "core.sp").read_text()
+    assert cn_study.deck_gate(text) == 0.547
+    assert cn_study.with_gate(text, 0.547) == text
+    moved = cn_study.with_gate(text, 0.6)
+    assert ".param vg = 0.6\n" in moved and ".param vg = 0.547" not in moved
+    assert moved.replace(".param vg = 0.6\n", ".param vg = 0.547\n") == text
+
+
+@pytest.mark.parametrize("edit, message", [
+    ((".param vg = 0.547", "* no gate"), "no '.param vg = ...' line"),
+    ((".param vg = 0.547", ".param vg = 0.547\n.param vg = 0.6"), "2 '.param vg = ...' lines"),
+    ((".param vg = 0.547", ".param vg = half"), "'half' is not a number"),
+])
+def test_gate_cannot_be_set(edit, message):
+    cn_study = study()
+    with pytest.raises(cn_study.StudyError, match=message):
+        cn_study.with_gate(bench_with(edit), 0.6)
+
+
+def test_study_without_a_gate_line_fails(tmp_path, capsys):
+    cn_study = study()
+    cn_study.DECK = tmp_path / "core.sp"
+    cn_study.DECK.write_text(bench_with((".param vg = 0.547", "* no gate")))
+    assert cn_study.main(["--fingers", "16", "16", "--vg", "0.6", "--runs", str(tmp_path / "runs")]) == 1
+    assert "no '.param vg = ...' line" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("argv", [
+    ["--vg"],
+    ["--vg", "abc"],
+    ["--vg", "0.5", "0,6"],
+    ["--vg", "nan"],
+    ["--vg", "-0.5"],
+    ["--vg", "0"],
+])
+def test_bad_gate_voltage_fails(argv, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        study().main(["--fingers", "16", "16", *argv])
+    assert stopped.value.code == 2
+    assert "--vg" in capsys.readouterr().err
+
+
+def test_sweep_reports_corners_without_bias(run_folder, capsys):
+    # at 0.45 V tt and slow_hot carry under 0.5 mA, the fast corners still run
+    assert study().main(["--fingers", "16", "16", "--vg", "0.45", "0.547", "--runs", str(run_folder / "runs")]) == 1
+    printed = capsys.readouterr()
+    low, _, high = printed.out.partition("gate voltage 0.547 V")
+    assert low.startswith("gate voltage 0.45 V")
+    assert re.search(r"^pre_layout=1\s+16 no bias\s+no bias\s+1\.0\d\d\s+1\.0\d\d$", low, re.MULTILINE)
+    assert "no bias" not in high
+    assert re.search(r"^pre_layout=0 split\s+16 1\.000", high, re.MULTILINE)
+    assert printed.err.strip() == ("error: at vg 0.45 V the testbench refused to run, "
+                                   "M1 carries under 0.5 mA at tt, slow_hot")

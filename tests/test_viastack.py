@@ -73,6 +73,30 @@ def test_box_below_least_area_fails(bottom, top, side, pattern):
         ViaStack(bottom=bottom, top=top, width=side, height=side).check()
 
 
+# Either side of the least area. Every side here is at least the 0.29 um (Via1) or
+# 0.3 um (Cont) that one cut with its enclosures needs, so only the area decides.
+@pytest.mark.parametrize("bottom, top, width, height", [
+    ("Metal1", "Metal2", 0.36, 0.4),  # 0.144 um2, Metal2's least area exactly
+    ("Metal1", "Metal2", 0.29, 0.5),  # 0.145
+    ("Activ", "Metal1", 0.305, 0.4),  # 0.122, Activ's least area exactly
+])
+def test_box_at_least_area_passes(bottom, top, width, height):
+    ViaStack(bottom=bottom, top=top, width=width, height=height).check()
+
+
+@pytest.mark.parametrize("bottom, top, width, height, pattern", [
+    # 0.1422 um2
+    ("Metal1", "Metal2", 0.36, 0.395, r"^width 0\.36 um: Metal2 of 0\.36 by 0\.395 um is below its least area of 0\.144 um2, .* at least 0\.365 um"),
+    # 0.14355 um2
+    ("Metal1", "Metal2", 0.29, 0.495, r"^width 0\.29 um: Metal2 of 0\.29 by 0\.495 um is below its least area of 0\.144 um2, .* at least 0\.295 um"),
+    # 0.120475 um2
+    ("Activ", "Metal1", 0.305, 0.395, r"^width 0\.305 um: Activ of 0\.305 by 0\.395 um is below its least area of 0\.122 um2, .* at least 0\.31 um"),
+])
+def test_box_just_under_least_area_fails(bottom, top, width, height, pattern):
+    with pytest.raises(ParameterError, match=pattern):
+        ViaStack(bottom=bottom, top=top, width=width, height=height).check()
+
+
 @pytest.mark.parametrize("bottom, top", [("Metal3", "Metal2"), ("TopMetal2", "Metal1"), ("Metal2", "Metal2")])
 def test_top_below_bottom_fails(bottom, top):
     with pytest.raises(ParameterError, match=rf"^top {top}: must lie above bottom {bottom}"):

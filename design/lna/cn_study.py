@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""cn_ratio of the core over the replica's finger count, at the locked corners, with the core testbench."""
+"""cn_ratio of the core over the replica's finger count and the gate voltage, at the locked corners, with the core testbench."""
 
 import argparse
 import dataclasses
+import math
 import os
 import re
 import shutil
@@ -25,10 +26,15 @@ RUNS = ROOT / "build" / "cn_study"
 VARIANTS = ("pre_layout=1", "pre_layout=0", "pre_layout=0 split")
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+GATE = re.compile(r"^\.param[ \t]+vg[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 
 
 class StudyError(RuntimeError):
     pass
+
+
+class BiasError(StudyError):
+    """The testbench refused to run because M1 carries under 0.5 mA."""
 
 
 def corners(path: Path = LIMITS) -> list[dict]:
@@ -77,6 +83,24 @@ def header(corner: dict) -> str:
     ]) + "\n"
 
 
+def deck_gate(testbench: str) -> float:
+    found = GATE.findall(testbench)
+    if not found:
+        raise StudyError("the testbench has no '.param vg = ...' line, so its gate voltage cannot be set")
+    if len(found) > 1:
+        raise StudyError(f"the testbench has {len(found)} '.param vg = ...' lines, so its gate voltage is not one value")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise StudyError(f"the testbench's gate voltage {found[0]!r} is not a number") from None
+
+
+def with_gate(testbench: str, vg: float) -> str:
+    """The testbench with its one .param vg line set to vg volts."""
+    deck_gate(testbench)
+    return GATE.sub(lambda _: f".param vg = {vg}", testbench)
+
+
 def deck(corner: dict, testbench: str | None = None) -> str:
     title, _, body = (testbench if testbench is not None else DECK.read_text()).partition("\n")
     return f"{title}\n{header(corner)}{body}"
@@ -100,6 +124,8 @@ def run(folder: Path, corner: dict, cell: str, testbench: str | None = None) -> 
     (folder / "run.log").write_text(done.stdout + done.stderr)
 
     errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if "error" in line.lower()]
+    if any("under 0.5 mA" in line for line in errors):
+        raise BiasError(f"{folder}: {'; '.join(errors)}")
     if done.returncode != 0 or errors:
         raise StudyError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(errors) or 'no message'}")
 
@@ -122,7 +148,11 @@ def table(results: dict, counts: list[int], names: list[str]) -> str:
         for count in counts:
             cells = [variant.ljust(18), str(count).ljust(2)]
             for name in names:
-                sides = results[variant, name, count]["cn_ratio"]
+                figures = results[variant, name, count]
+                if figures is None:
+                    cells.append("no bias".ljust(9))
+                    continue
+                sides = figures["cn_ratio"]
                 text = f"{sides[0]:.3f}" if abs(sides[0] - sides[1]) < 5e-4 else f"{sides[0]:.3f}/{sides[1]:.3f}"
                 cells.append(text.ljust(9))
             lines.append(" ".join(cells).rstrip())
@@ -130,39 +160,75 @@ def table(results: dict, counts: list[int], names: list[str]) -> str:
     return "\n".join(lines)
 
 
+def gate_voltage(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a voltage") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text}: a gate voltage must be a positive number of volts")
+    return value
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fingers", type=int, nargs=2, default=(12, 20), metavar=("FIRST", "LAST"))
+    parser.add_argument("--vg", type=gate_voltage, nargs="+", metavar="VOLTS",
+                        help="gate voltages to run at (default: the testbench's own)")
     parser.add_argument("--runs", type=Path, default=RUNS, help="run folder")
     args = parser.parse_args(argv)
     counts = list(range(args.fingers[0], args.fingers[1] + 1))
     if not counts or counts[0] < 1:
         parser.error("the finger range must run upwards from at least 1")
 
+    # A refused bias is a result of the sweep, so the other runs go on and it is reported at the end.
+    refused = {}
     try:
+        testbench = DECK.read_text()
+        gates = list(dict.fromkeys(args.vg)) if args.vg else [deck_gate(testbench)]
         found = corners()
         results = {}
-        for variant in VARIANTS:
-            for corner in found:
-                for count in counts:
-                    folder = args.runs / variant.replace("=", "").replace(" ", "_") / corner["name"] / f"cn{count}"
-                    results[variant, corner["name"], count] = run(folder, corner, cell_netlist(count, variant))
-    except (StudyError, tech.TechError, KeyError) as error:
+        for vg in gates:
+            text = with_gate(testbench, vg)
+            for variant in VARIANTS:
+                for corner in found:
+                    for count in counts:
+                        folder = (args.runs / f"vg{vg}" / variant.replace("=", "").replace(" ", "_")
+                                  / corner["name"] / f"cn{count}")
+                        try:
+                            figures = run(folder, corner, cell_netlist(count, variant), text)
+                        except BiasError:
+                            figures = None
+                            refused.setdefault(vg, []).append(corner["name"])
+                        results[vg, variant, corner["name"], count] = figures
+    except (StudyError, tech.TechError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     names = [corner["name"] for corner in found]
-    print(table(results, counts, names))
-    print()
-
     middle = counts[len(counts) // 2]
-    print(f"M1 per side at CN {middle}, mA, and Cgd / CN, fF:")
-    for variant in VARIANTS:
-        for name in names:
-            figures = results[variant, name, middle]
-            print(f"  {variant:18s} {name:10s} id {figures['id_ma'][0]:.3f}  "
-                  f"Cgd {figures['cgd_ff'][0]:.2f}  CN {figures['cn_ff'][0]:.2f}")
-    return 0
+    for index, vg in enumerate(gates):
+        if index:
+            print()
+        picked = {key[1:]: value for key, value in results.items() if key[0] == vg}
+        print(f"gate voltage {vg} V")
+        print(table(picked, counts, names))
+        print()
+
+        print(f"M1 per side at CN {middle}, mA, and Cgd / CN, fF:")
+        for variant in VARIANTS:
+            for name in names:
+                figures = picked[variant, name, middle]
+                if figures is None:
+                    print(f"  {variant:18s} {name:10s} under 0.5 mA, no bias")
+                    continue
+                print(f"  {variant:18s} {name:10s} id {figures['id_ma'][0]:.3f}  "
+                      f"Cgd {figures['cgd_ff'][0]:.2f}  CN {figures['cn_ff'][0]:.2f}")
+
+    for vg, where in refused.items():
+        print(f"error: at vg {vg} V the testbench refused to run, M1 carries under 0.5 mA at "
+              f"{', '.join(dict.fromkeys(where))}", file=sys.stderr)
+    return 1 if refused else 0
 
 
 if __name__ == "__main__":
