@@ -109,3 +109,54 @@ def test_split_and_common_source_pairs_are_two_cells():
     common.place(top, (40.0, 0.0))
     assert split.name != common.name
     assert "s" in common.ports and "sa" in split.ports
+
+
+# bulk tie, well and ring for each device kind
+
+COMBOS = [("sg13_lv_nmos", "ptap", ("VSS",)), ("sg13_lv_nmos", "ntap", ("VSS", "VDD")), ("sg13_lv_nmos", "", ("VSS",)),
+          ("sg13_lv_pmos", "ntap", ("VDD",)), ("sg13_lv_pmos", "ptap", ("VDD", "VSS")), ("sg13_lv_pmos", "", ("VDD",))]
+
+
+@pytest.mark.parametrize("device, ring, bulk", COMBOS)
+def test_every_device_and_ring_reads_back(device, ring, bulk):
+    pair = DiffPair(device=device, w=1.0, nf=4, pattern="ABBA", dummies=1, ring=ring)
+    assert pair.ports == ("ga", "gb", "da", "db", "sa", "sb") + bulk
+    cell = built(pair)
+    checks.check(pair, cell)
+    measured = readback.units(cell)
+    assert measured["A"]["device"] == measured["dummy"]["device"] == device
+
+
+def well_region(cell: db.Cell) -> db.Region:
+    from critra import draw
+
+    return draw.region(cell, "NWell")
+
+
+@pytest.mark.parametrize("ring", ["ptap", "ntap", ""])
+def test_p_units_share_one_well(ring):
+    pair = DiffPair(device="sg13_lv_pmos", w=1.0, nf=4, pattern="ABBA", dummies=1, ring=ring)
+    cell = built(pair)
+    gates = readback._layer_region(cell, "GatPoly") & readback._layer_region(cell, "Activ")
+    wells = well_region(cell).interacting(gates)
+    assert wells.count() == 1
+
+
+def test_ntap_ring_around_n_units_leaves_them_outside_the_well():
+    pair = DiffPair(device="sg13_lv_nmos", w=1.0, nf=4, pattern="ABBA", dummies=1, ring="ntap")
+    cell = built(pair)
+    well = well_region(cell)
+    assert (well & readback._layer_region(cell, "Activ").interacting(readback._layer_region(cell, "GatPoly"))).is_empty()
+    assert (well & readback._layer_region(cell, "pSD")).is_empty()
+    assert readback.ring(cell, "ntap")["closed"]
+
+
+def test_pair_drawn_as_the_other_device_fails():
+    drawn = built(DiffPair(device="sg13_lv_nmos", w=1.0, nf=4, dummies=1, ring="ptap"))
+    with pytest.raises(readback.ReadbackError, match="A.device: expected 'sg13_lv_pmos', measured 'sg13_lv_nmos'"):
+        checks.check(DiffPair(device="sg13_lv_pmos", w=1.0, nf=4, dummies=1, ring="ptap"), drawn)
+
+
+def test_unknown_ring_fails():
+    with pytest.raises(ParameterError, match=r"^ring nokit: one of ptap, ntap, or none"):
+        DiffPair(ring="nokit").check()

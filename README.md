@@ -44,7 +44,14 @@ critra cell diffpair --dev sg13_lv_nmos --w 2 --l 0.13 --nf 16 --pattern ABBA --
 
 The files are written to the current folder unless `-o DIR` is given, and the command prints the paths it wrote. Unless `--name` is given, the cell name is made from the parameters, so this run writes `pair_nmos_w2_l0p13_nf16_ABBA_d2_ptap.gds` and the matching `.spice`. `critra build FILE... -o DIR` does the same for parameter files such as those in `cells/`.
 
-A guard ring is drawn around a device with `--ring` on `mosfet`, `diffpair` and `capreplica`. `critra cell viastack` and a bare `critra cell guardring --box ...` are refused, because a cell without a device cannot pass the lvs step of `signoff` ("the schematic holds no device").
+Every transistor, pair and replica is drawn with its bulk tie, and `--ring` adds a guard ring (ptap, ntap or none, the default). A ring of the devices' own bulk kind is the bulk tie itself. Otherwise a tie strip below the devices is the bulk tie, p devices share one NWell over the devices and the strip, and an ntap ring around n devices carries its NWell on the ring band alone. Dummies are tied to the bulk net. The bulk and ring nets are ports:
+
+| device | `--ring ptap` | `--ring ntap` | no ring |
+|---|---|---|---|
+| `sg13_lv_nmos` | ring is the bulk tie (VSS) | ptap strip (VSS) inside an NWell ring (VDD) | ptap strip (VSS) |
+| `sg13_lv_pmos` | well and ntap strip (VDD) inside a substrate ring (VSS) | ring and its NWell are the bulk tie (VDD) | well and ntap strip (VDD) |
+
+Each of these forms has a cell file in `cells/` that `signoff` judges. `critra cell viastack` and a bare `critra cell guardring --box ...` are refused, because a cell without a device cannot pass the lvs step of `signoff` ("the schematic holds no device").
 
 ## Checking a stored cell
 
