@@ -218,9 +218,9 @@ def check_stored(gds: str, params: str) -> str:
     primitive = load_cell_file(params)
     primitive.check()
     cell = readback.read_gds(gds, None)
-    if cell.name != primitive.name:
-        raise readback.ReadbackError(f"{gds}: top cell {cell.name}, but {params} draws {primitive.name}")
     checks.check(primitive, cell)
+    if cell.name != primitive.name:
+        raise readback.ReadbackError(f"{gds}: drawn as {params} asks, but its top cell is {cell.name} and the cell file names {primitive.name}")
     return f"{gds}: matches {params}"
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The LNA is a pseudo-differential common-source stage without a cascode, neutralised by cross-coupled replica capacitors and matched with on-chip spirals. Before layout, the plan was reviewed against concrete cases that would make a correct-looking design fail on silicon or in sign-off. Each finding below was checked against the kit or the ``signoff`` manual before the plan was changed.
+The LNA is a pseudo-differential common-source stage without a cascode, neutralised by cross-coupled replica capacitors and matched with on-chip spirals. Before layout, the review of the plan worked concrete cases that would make a correct-looking design fail on silicon or in sign-off. Each finding below was checked against the kit or the ``signoff`` manual before the plan was changed.
 
 Note that every figure on this page is an estimate from the plan's review, worked on models outside this repository (schematic models of the core with the kit's transistor models and ideal passives). None of them is a run of this repository, which has no LNA benches, spirals or bias circuit yet. They tell us where to look, and the design is judged only by the runs that replace them.
 

@@ -112,7 +112,18 @@ def test_check_of_another_cell_names_both(tmp_path):
     gds, _ = built(tmp_path)
     result = run(["check", str(gds), str(ROOT / "cells" / "capreplica.toml")])
     assert result.returncode == 2
-    assert "top cell diffpair" in result.stderr and "capreplica" in result.stderr
+    assert result.stderr.startswith("critra: error: fingers: expected 16, measured 36"), result.stderr
+
+
+def test_check_of_a_renamed_cell_names_both_names(tmp_path):
+    gds, cell_file = built(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.top_cells()[0].name = "renamed"
+    layout.write(str(gds))
+    result = run(["check", str(gds), str(cell_file)])
+    assert result.returncode == 2
+    assert "its top cell is renamed and the cell file names diffpair" in result.stderr, result.stderr
 
 
 @pytest.mark.parametrize("broken", ["gds", "params"])
