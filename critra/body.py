@@ -1,6 +1,7 @@
 """Bulk tie, shared well and guard ring around devices of one kind."""
 
 import dataclasses
+import math
 
 import klayout.db as db
 
@@ -39,6 +40,19 @@ class Body:
         self.strip_at((0.0, 0.0, 1.0, 1.0)).check()
         if self.ring:
             self.guard((0.0, 0.0, 1.0, 1.0)).check()
+
+    def check_reach(self, core, w: float) -> None:
+        """Refuse devices whose diffusion, w tall from y = 0, reaches farther from a tie strip than latch-up allows."""
+        if not self.strip:
+            return
+        rule = "LU_b" if self.bulk_kind == "ptap" else "LU_a"
+        limit = tech.rule(rule)
+        reach = round(w - self.strip_at(core).box[3], 6)
+        if reach > limit + 1e-9:
+            most = math.floor((w - (reach - limit)) / tech.rule("grid") + 1e-9) * tech.rule("grid")
+            raise ParameterError(f"w {w:g} um: the top of the diffusion lies {reach:g} um from the {self.bulk_kind} strip "
+                                 f"that ties its bulk, past the {limit:g} um of {rule.replace('_', '.')}; use w of at most "
+                                 f"{most:g} um or --ring {self.bulk_kind}")
 
     @property
     def bulk_kind(self) -> str:

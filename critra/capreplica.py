@@ -38,6 +38,10 @@ class CapReplica(Primitive):
         return self.like.device
 
     @property
+    def w(self) -> float:
+        return self.like.w
+
+    @property
     def name(self) -> str:
         return self.device.name
 

@@ -130,6 +130,9 @@ class DiffPair(Primitive):
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
             raise ParameterError(f"dummies {self.dummies}: a whole number of fingers, 0 or more, at each end")
         self.body.check()
+        x1, y1, x2, _ = self.unit.bbox()
+        bottom = self.source_channel(y1)["B"] - TRACK / 2
+        self.body.check_reach((x1, bottom, x2, 0.0), self.w)
 
     @property
     def body(self) -> Body:

@@ -24,6 +24,7 @@ class Ringed(Primitive):
             raise ParameterError("inner: a ring needs a transistor or a replica to enclose")
         self.inner.check()
         self.body.check()
+        self.body.check_reach(self.inner.bbox(), self.inner.w)
 
     @property
     def body(self) -> Body:

@@ -62,3 +62,13 @@ def test_ringed_cell_with_a_cut_ring_fails():
     flat.name = "cut"
     with pytest.raises(readback.ReadbackError, match="ring: gap"):
         checks.check(Ringed(inner=Mosfet(w=1.0, nf=4), label="cut"), flat)
+
+
+@pytest.mark.parametrize("device, widest", [("sg13_lv_pmos", 18.44), ("sg13_lv_nmos", 18.75)])
+def test_lone_device_on_a_strip_stops_at_the_latch_up_reach(device, widest):
+    for inner in (Mosfet(device=device, w=widest, nf=2), CapReplica(like=Mosfet(device=device, w=widest), fingers=2)):
+        Ringed(inner=inner, kind="").check()
+    wider = round(widest + tech.rule("grid"), 6)
+    for inner in (Mosfet(device=device, w=wider, nf=2), CapReplica(like=Mosfet(device=device, w=wider), fingers=2)):
+        with pytest.raises(ParameterError, match=rf"^w {wider:g} um: .*use w of at most {widest:g} um"):
+            Ringed(inner=inner, kind="").check()

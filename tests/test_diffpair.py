@@ -160,3 +160,19 @@ def test_pair_drawn_as_the_other_device_fails():
 def test_unknown_ring_fails():
     with pytest.raises(ParameterError, match=r"^ring nokit: one of ptap, ntap, or none"):
         DiffPair(ring="nokit").check()
+
+
+# reach of a tie strip
+
+@pytest.mark.parametrize("device, ring, widest, rule", [("sg13_lv_pmos", "ptap", 16.24, "LU.a"), ("sg13_lv_pmos", "", 16.24, "LU.a"),
+                                                         ("sg13_lv_nmos", "ntap", 16.55, "LU.b"), ("sg13_lv_nmos", "", 16.55, "LU.b")])
+def test_widest_finger_on_a_strip_and_one_grid_step_more(device, ring, widest, rule):
+    DiffPair(device=device, w=widest, nf=2, pattern="AB", dummies=1, ring=ring).check()
+    wider = round(widest + tech.rule("grid"), 6)
+    with pytest.raises(ParameterError, match=rf"^w {wider:g} um: .* past the 20 um of {rule}; use w of at most {widest:g} um"):
+        DiffPair(device=device, w=wider, nf=2, pattern="AB", dummies=1, ring=ring).check()
+
+
+def test_a_ring_of_the_bulk_kind_has_no_strip_limit():
+    DiffPair(device="sg13_lv_pmos", w=30.0, nf=2, pattern="AB", ring="ntap").check()
+    DiffPair(device="sg13_lv_nmos", w=30.0, nf=2, pattern="AB", ring="ptap").check()
