@@ -41,18 +41,33 @@ class Body:
         if self.ring:
             self.guard((0.0, 0.0, 1.0, 1.0)).check()
 
-    def check_reach(self, core, w: float) -> None:
-        """Refuse devices whose diffusion, w tall from y = 0, reaches farther from a tie strip than latch-up allows."""
-        if not self.strip:
-            return
+    def reach(self, core, devices) -> float:
+        """How far the farthest point of the devices' diffusion (a box in um) lies from their bulk tie."""
+        if self.strip:
+            return round(devices[3] - self.strip_at(core).box[3], 6)
+        x1, y1, x2, y2 = self.guard(core).inner
+        worst = []
+        for low, high, start, stop in ((x1, x2, devices[0], devices[2]), (y1, y2, devices[1], devices[3])):
+            middle = min(max((low + high) / 2, start), stop)
+            worst.append(min(middle - low, high - middle))
+        return round(min(worst), 6)
+
+    def check_reach(self, core, devices) -> None:
+        """Refuse devices whose diffusion reaches farther from the bulk tie than latch-up allows."""
         rule = "LU_b" if self.bulk_kind == "ptap" else "LU_a"
         limit = tech.rule(rule)
-        reach = round(w - self.strip_at(core).box[3], 6)
-        if reach > limit + 1e-9:
+        reach = self.reach(core, devices)
+        if reach <= limit + 1e-9:
+            return
+        name = rule.replace("_", ".")
+        if self.strip:
+            w = devices[3] - devices[1]
             most = math.floor((w - (reach - limit)) / tech.rule("grid") + 1e-9) * tech.rule("grid")
             raise ParameterError(f"w {w:g} um: the top of the diffusion lies {reach:g} um from the {self.bulk_kind} strip "
-                                 f"that ties its bulk, past the {limit:g} um of {rule.replace('_', '.')}; use w of at most "
-                                 f"{most:g} um or --ring {self.bulk_kind}")
+                                 f"that ties its bulk, past the {limit:g} um of {name}; use w of at most {most:g} um "
+                                 f"or --ring {self.bulk_kind}")
+        raise ParameterError(f"w {devices[3] - devices[1]:g} um: the middle of the diffusion lies {reach:g} um from the "
+                             f"{self.ring} ring that ties its bulk, past the {limit:g} um of {name}; use a smaller w or fewer fingers")
 
     @property
     def bulk_kind(self) -> str:

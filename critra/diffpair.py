@@ -130,9 +130,7 @@ class DiffPair(Primitive):
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
             raise ParameterError(f"dummies {self.dummies}: a whole number of fingers, 0 or more, at each end")
         self.body.check()
-        x1, y1, x2, _ = self.unit.bbox()
-        bottom = self.source_channel(y1)["B"] - TRACK / 2
-        self.body.check_reach((x1, bottom, x2, 0.0), self.w)
+        self.body.check_reach(self.core_box(), (0.0, 0.0, Row.width(self.unit, self.pattern, self.dummy), self.w))
 
     @property
     def body(self) -> Body:
@@ -166,6 +164,12 @@ class DiffPair(Primitive):
         return self.label or f"pair_{kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}_{self.pattern}_d{self.dummies}{common}{ring}"
 
     # Geometry
+
+    def core_box(self) -> tuple[float, float, float, float]:
+        """The box draw_row returns, from the sizes alone: the row with its tracks above and below."""
+        x1, y1, _, y2 = self.unit.bbox()
+        width = Row.width(self.unit, self.pattern, self.dummy)
+        return (0.0, self.source_channel(y1)["B"] - TRACK / 2, width, self.channel(y2)["B"] + TRACK / 2)
 
     def channel(self, row_top: float) -> dict[str, float]:
         """Track centres above the row: A's gate and drain share the first height, B's the second."""

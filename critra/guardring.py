@@ -57,6 +57,8 @@ class GuardRing(Primitive):
         least = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
         if self.width < least - 1e-9:
             raise ParameterError(f"width {self.width:g} um: a ring narrower than {least:g} um cannot hold its contacts")
+        if self.width > tech.rule("Slt_c") + 1e-9:
+            raise ParameterError(f"width {self.width:g} um: a ring's Metal1 wider than {tech.rule('Slt_c'):g} um needs slits (Slt.c)")
         if self.well not in WELLS:
             raise ParameterError(f"well {self.well}: an ntap ring's NWell is one of {', '.join(WELLS)}")
         least_gap, reason = self.least_gap
@@ -183,6 +185,8 @@ class TieStrip(Primitive):
         least = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
         if min(x2 - x1, y2 - y1) < least - 1e-9:
             raise ParameterError(f"box {self.box}: a tie narrower than {least:g} um cannot hold its contacts")
+        if min(x2 - x1, y2 - y1) > tech.rule("Slt_c") + 1e-9:
+            raise ParameterError(f"box {self.box}: a tie's Metal1 wider than {tech.rule('Slt_c'):g} um needs slits (Slt.c)")
 
     @property
     def name(self) -> str:

@@ -61,6 +61,11 @@ class Mosfet(Primitive):
         for field, value in (("w", self.w), ("l", self.l)):
             if not tech.on_grid(value):
                 raise ParameterError(f"{field} {value:g} um: not on the {tech.rule('grid'):g} um grid")
+        x1, y1, x2, y2 = self.drain_box()
+        if min(x2 - x1, y2 - y1) > tech.rule("Slt_c") + 1e-9:
+            raise ParameterError(f"w {self.w:g} um with {self.nf} fingers in one unit: its Metal2 drain strap of {x2 - x1:g} by "
+                                 f"{y2 - y1:g} um is wider than the {tech.rule('Slt_c'):g} um that needs no slit (Slt.c); "
+                                 "use fewer fingers in a unit or a narrower w")
 
     @property
     def name(self) -> str:

@@ -24,7 +24,8 @@ class Ringed(Primitive):
             raise ParameterError("inner: a ring needs a transistor or a replica to enclose")
         self.inner.check()
         self.body.check()
-        self.body.check_reach(self.inner.bbox(), self.inner.w)
+        length = self.inner.device.length if hasattr(self.inner, "like") else self.inner.length
+        self.body.check_reach(self.inner.bbox(), (0.0, 0.0, length, self.inner.w))
 
     @property
     def body(self) -> Body:

@@ -217,3 +217,9 @@ def test_device_placed_outside_its_ring_fails(distance):
     measured = readback.ring(top, "ptap")
     assert not measured["closed"]
     assert measured["reason"].startswith("does not enclose")
+
+
+def test_ring_width_up_to_the_slit_width():
+    GuardRing(width=30.0).check()
+    with pytest.raises(ParameterError, match=r"^width 30\.005 um: .*needs slits \(Slt\.c\)"):
+        GuardRing(width=30.005).check()

@@ -65,3 +65,12 @@ def test_bad_input_names_the_parameter(fields, parameter):
 def test_contact_width_is_named():
     with pytest.raises(ParameterError, match=r"0\.3 um"):
         Mosfet(w=0.25).check()
+
+
+def test_drain_strap_up_to_the_slit_width():
+    # the strap grows in steps of one contact pitch: 29.84 um tall up to w = 30.215 um, 30.18 um from 30.22 um
+    Mosfet(w=30.215, nf=64).check()
+    Mosfet(w=32.5, nf=60).check()
+    for wider in (Mosfet(w=30.22, nf=64), Mosfet(w=32.5, nf=61)):
+        with pytest.raises(ParameterError, match=r"^w .* fingers in one unit: its Metal2 drain strap .* \(Slt\.c\)"):
+            wider.check()
