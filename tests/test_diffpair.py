@@ -176,3 +176,10 @@ def test_widest_finger_on_a_strip_and_one_grid_step_more(device, ring, widest, r
 def test_a_ring_of_the_bulk_kind_has_no_strip_limit():
     DiffPair(device="sg13_lv_pmos", w=30.0, nf=2, pattern="AB", ring="ntap").check()
     DiffPair(device="sg13_lv_nmos", w=30.0, nf=2, pattern="AB", ring="ptap").check()
+
+
+def test_ring_reach_to_the_middle_of_a_long_tall_row():
+    # a row of eight units 32.935 um tall keeps its middle within 20 um of the ntap ring, one grid step more does not
+    DiffPair(device="sg13_lv_pmos", w=32.935, nf=128, pattern="ABBAABBA", dummies=0, ring="ntap").check()
+    with pytest.raises(ParameterError, match=r"^w 32\.94 um: the middle of the diffusion lies 20\.0275 um from the ntap ring .* LU\.a"):
+        DiffPair(device="sg13_lv_pmos", w=32.94, nf=128, pattern="ABBAABBA", dummies=0, ring="ntap").check()
