@@ -51,7 +51,7 @@ Every transistor, pair and replica is drawn with its bulk tie, and `--ring` adds
 | `sg13_lv_nmos` | ring is the bulk tie (VSS) | ptap strip (VSS) inside an NWell ring (VDD) | ptap strip (VSS) |
 | `sg13_lv_pmos` | well and ntap strip (VDD) inside a substrate ring (VSS) | ring and its NWell are the bulk tie (VDD) | well and ntap strip (VDD) |
 
-Each of these forms has a cell file in `cells/` that `signoff` judges. `critra cell viastack` and a bare `critra cell guardring --box ...` are refused, because a cell without a device cannot pass the lvs step of `signoff` ("the schematic holds no device").
+Each of these forms has a cell file in `cells/` that `signoff` judges. Sizes that would break one of the kit's rules across a whole cell are refused with the rule named: a finger too tall for its tie strip to hold within LU.a or LU.b (a p pair on a strip takes at most 16.24 um), a row whose middle lies more than 20 um from its ring, and a drain strap or ring wider than the 30 um that Slt.c allows without slits. `critra cell viastack` and a bare `critra cell guardring --box ...` are refused, because a cell without a device cannot pass the lvs step of `signoff` ("the schematic holds no device").
 
 ## Checking a stored cell
 
