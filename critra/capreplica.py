@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from .mosfet import Mosfet
-from .primitive import ParameterError, Primitive
+from .primitive import ParameterError, Primitive, within
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,6 +25,7 @@ class CapReplica(Primitive):
     def check(self) -> None:
         if not isinstance(self.like, Mosfet):
             raise ParameterError("like: a replica is drawn like a Mosfet")
+        within("like", dataclasses.replace(self.like, nf=1, joined=True).check)
         if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
             raise ParameterError(f"fingers {self.fingers}: the finger count must be a whole number of at least 1")
         self.device.check()

@@ -12,7 +12,7 @@ from .core import LnaCore
 from .diffpair import DiffPair
 from .guardring import GuardRing
 from .mosfet import Mosfet
-from .primitive import ParameterError
+from .primitive import ParameterError, within
 from .ringed import Ringed
 from .tech import TechError
 from .viastack import ViaStack
@@ -76,6 +76,7 @@ def build_guardring(values: dict):
         inner = inner.inner
     if not hasattr(inner, "device_kind"):
         raise ParameterError("around: a guard ring encloses a mosfet or a capreplica")
+    within("around", inner.check)
     return ringed(inner, {**values, "ring": values.get("ring", "ptap")})
 
 

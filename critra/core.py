@@ -10,7 +10,7 @@ from .capreplica import CapReplica
 from .diffpair import STUB, TRACK, TRACK_SPACE, DiffPair, Row, Stub, check_pattern, drain_via, pin, stub_to_track, tie_dummies
 from .guardring import GuardRing
 from .mosfet import Mosfet
-from .primitive import ParameterError, Primitive, Terminal
+from .primitive import ParameterError, Primitive, Terminal, within
 
 CLEAR = 0.6  # um between the centres of a replica stub and any pair stub on the same metal
 SLIDE = 10.0  # um the replica row may move off the pair's centre
@@ -39,9 +39,11 @@ class LnaCore(Primitive):
 
     def check(self) -> None:
         if self.m1.device != "sg13_lv_nmos":
-            raise ParameterError(f"device {self.m1.device}: the core is drawn for sg13_lv_nmos in a ptap ring")
-        self.pair.check()
+            raise ParameterError(f"m1.device {self.m1.device}: the core is drawn for sg13_lv_nmos in a ptap ring")
+        within("m1", self.m1.check)
+        check_pattern(self.pattern, self.m1.nf, "m1.nf")
         check_pattern(self.pattern, self.cn_fingers, "cn_fingers")
+        self.pair.check()
         self.replica_unit.check()
 
     @property

@@ -17,15 +17,15 @@ TRACK_SPACE = 0.6
 STUB = 0.3
 
 
-def check_pattern(pattern: str, nf: int, field: str = "pattern") -> int:
-    """Fingers per unit for nf fingers on each of A and B."""
+def check_pattern(pattern: str, nf: int, count: str = "nf") -> int:
+    """Fingers per unit for nf fingers on each of A and B; count names the finger parameter in a refusal."""
     if not pattern or set(pattern) - {"A", "B"}:
-        raise ParameterError(f"{field} {pattern!r}: use only the letters A and B")
+        raise ParameterError(f"pattern {pattern!r}: use only the letters A and B")
     count_a, count_b = pattern.count("A"), pattern.count("B")
     if count_a != count_b:
-        raise ParameterError(f"{field} {pattern}: A appears {count_a} times and B {count_b}; a pair needs equal counts")
+        raise ParameterError(f"pattern {pattern}: A appears {count_a} times and B {count_b}; a pair needs equal counts")
     if nf % count_a:
-        raise ParameterError(f"{field} {pattern}: nf {nf} does not split evenly over {count_a} units of each device")
+        raise ParameterError(f"{count} {nf}: does not split evenly over the {count_a} units of each device in pattern {pattern}")
     return nf // count_a
 
 

@@ -1,6 +1,7 @@
 """Multi-finger MOSFET of the kit's low-voltage devices."""
 
 import dataclasses
+import math
 
 import klayout.db as db
 
@@ -103,6 +104,11 @@ class Mosfet(Primitive):
     def gate_x(self, finger: int) -> float:
         return round(self.end + finger * self.pitch, 6)
 
+    def gate_centre(self, finger: int) -> float:
+        """Centre of a finger's gate contact: the gate's middle, on the grid below it where l is an odd number of grid steps."""
+        grid = tech.rule("grid")
+        return round(math.floor((self.gate_x(finger) + self.l / 2) / grid + 1e-9) * grid, 6)
+
     def column_x(self, column: int) -> float:
         """Centre of diffusion column 0 .. nf (even ones are sources)."""
         if column == 0:
@@ -170,8 +176,8 @@ class Mosfet(Primitive):
 
     def gate_box(self) -> tuple[float, float, float, float]:
         reach = tech.rule("Cnt_a") / 2 + tech.rule("M1_c1")
-        left = self.gate_x(0) + self.l / 2 - reach
-        right = self.gate_x(self.nf - 1) + self.l / 2 + reach
+        left = self.gate_centre(0) - reach
+        right = self.gate_centre(self.nf - 1) + reach
         return widened(left, right, *self.gate_metal, tech.rule("M1_d"))
 
     def drain_box(self) -> tuple[float, float, float, float]:
@@ -195,10 +201,10 @@ class Mosfet(Primitive):
             x = self.gate_x(finger)
             draw.rect(cell, "GatPoly", x, poly_bottom, x + self.l, bar_high)
         reach = size / 2 + tech.rule("Cnt_d")
-        draw.rect(cell, "GatPoly", min(self.gate_x(0), self.gate_x(0) + self.l / 2 - reach), bar_low,
-                  max(self.gate_x(self.nf - 1) + self.l, self.gate_x(self.nf - 1) + self.l / 2 + reach), bar_high)
+        draw.rect(cell, "GatPoly", min(self.gate_x(0), self.gate_centre(0) - reach), bar_low,
+                  max(self.gate_x(self.nf - 1) + self.l, self.gate_centre(self.nf - 1) + reach), bar_high)
         for finger in range(self.nf):
-            centre = self.gate_x(finger) + self.l / 2
+            centre = self.gate_centre(finger)
             low = bar_low + tech.rule("Cnt_d")
             draw.rect(cell, "Cont", centre - size / 2, low, centre + size / 2, low + size)
         gate_high = self.gate_metal[1]

@@ -184,3 +184,20 @@ def test_build_refuses_a_missing_parameter(tmp_path):
     bad.write_text("kind = \"diffpair\"\nw = 1.0\n")
     result = run(["build", str(bad), "-o", str(tmp_path / "out")])
     assert result.returncode != 0 and "nf: a diffpair needs this parameter" in result.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    ('kind = "core"\ncn_fingers = 1\npattern = "ABBA"\n[m1]\nw = 0.3\nnf = 2\n',
+     "cn_fingers 1: does not split evenly over the 2 units of each device in pattern ABBA"),
+    ('kind = "core"\ncn_fingers = 2\n[m1]\nw = 0.3\nnf = 3\n', "m1.nf 3: does not split evenly"),
+    ('kind = "core"\ncn_fingers = 2\n[m1]\nw = 0.2\nnf = 2\n', "m1.w 0.2 um"),
+    ('kind = "capreplica"\nfingers = 2\nlike = { w = 0.2 }\n', "like.w 0.2 um"),
+    ('kind = "guardring"\nring = "ptap"\n[around]\nkind = "mosfet"\nw = 0.2\n', "around.w 0.2 um"),
+])
+def test_refusal_names_the_table_of_the_parameter(tmp_path, text, message):
+    cell_file = tmp_path / "bad.toml"
+    cell_file.write_text(text)
+    result = run(["build", str(cell_file), "-o", str(tmp_path / "out")])
+    assert result.returncode == 2
+    assert message in result.stderr, result.stderr
+    assert not (tmp_path / "out").exists()

@@ -63,7 +63,7 @@ def test_replica_plates_on_their_own_side_fail():
 
 
 def test_core_refuses_a_p_device():
-    with pytest.raises(ParameterError, match="^device sg13_lv_pmos"):
+    with pytest.raises(ParameterError, match="^m1.device sg13_lv_pmos"):
         LnaCore(m1=Mosfet(device="sg13_lv_pmos", w=1.0, nf=8), cn_fingers=4).check()
 
 

@@ -88,7 +88,7 @@ def test_every_port_is_labelled_in_the_top_cell():
 @pytest.mark.parametrize("fields, parameter", [
     (dict(pattern="ABA"), "pattern"),
     (dict(pattern="ABCD"), "pattern"),
-    (dict(pattern="ABBA", nf=3), "pattern"),
+    (dict(pattern="ABBA", nf=3), "nf"),
     (dict(nf=0), "nf"),
     (dict(w=0.1), "w"),
     (dict(device="nokit_nmos"), "device"),

@@ -74,3 +74,38 @@ def test_drain_strap_up_to_the_slit_width():
     for wider in (Mosfet(w=30.22, nf=64), Mosfet(w=32.5, nf=61)):
         with pytest.raises(ParameterError, match=r"^w .* fingers in one unit: its Metal2 drain strap .* \(Slt\.c\)"):
             wider.check()
+
+
+# every vertex on the drawing grid, also where l is an odd number of grid steps
+
+def off_grid(cell) -> list:
+    layout = cell.layout()
+    step = round(tech.rule("grid") / layout.dbu)
+    found = []
+    for index in layout.layer_indexes():
+        for shape in cell.begin_shapes_rec(index).each():
+            if shape.shape().is_text():
+                continue
+            polygon = shape.shape().polygon.transformed(shape.trans())
+            found += [(layout.get_info(index).to_s(), point) for point in polygon.each_point_hull() if point.x % step or point.y % step]
+    return found
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("l, nf", [(0.135, 1), (0.135, 3), (0.255, 2), (1.995, 1), (0.13, 4)])
+def test_every_vertex_lies_on_the_grid(device, l, nf):
+    from critra.capreplica import CapReplica
+    from critra.diffpair import DiffPair
+    from critra.ringed import Ringed
+
+    for primitive in (Ringed(inner=Mosfet(device=device, w=0.3, l=l, nf=nf), kind="ptap"),
+                      Ringed(inner=CapReplica(like=Mosfet(device=device, w=0.5, l=l), fingers=nf), kind=""),
+                      DiffPair(device=device, w=0.3, l=l, nf=nf, pattern="AB", dummies=1, ring="ntap")):
+        cell = primitive.layout(tech.new_layout())
+        assert off_grid(cell) == [], primitive.name
+
+
+def test_odd_length_contact_sits_on_the_grid_below_the_middle():
+    device = Mosfet(w=0.3, l=0.135, nf=1)
+    assert device.gate_x(0) + device.l / 2 == pytest.approx(device.gate_centre(0) + 0.0025)
+    assert Mosfet(w=0.3, l=0.14, nf=1).gate_centre(0) == pytest.approx(Mosfet(w=0.3, l=0.14, nf=1).gate_x(0) + 0.07)
