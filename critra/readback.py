@@ -210,8 +210,10 @@ def _role(wiring: Wiring, boxes: list[db.Box], where: str) -> tuple[str, str]:
     gate = gates.pop()
     if None in sides:
         raise ReadbackError(f"{where}: a source or drain reaches no labelled port")
-    if gate in BULK_NETS and sides == {gate}:
-        return "dummy", "dummy"
+    if gate in BULK_NETS:
+        if sides == {gate}:
+            return "dummy", "dummy"
+        raise ReadbackError(f"{where}: a dummy with its gate on {gate}, but its diffusion reaches {', '.join(sorted(sides))}")
     role = {"ga": "A", "gb": "B"}.get(gate)
     if role is None:
         raise ReadbackError(f"{where}: its gate is on {gate}, not on ga, gb or a bulk net")

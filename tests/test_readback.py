@@ -304,3 +304,33 @@ def test_centroid_at_the_pattern_offset(offset):
         readback.centroid_match(measured, offset=-offset)
     with pytest.raises(ReadbackError, match="^centroid x:"):
         readback.centroid_match(measured, offset=offset + GRID)
+
+
+class FakeWiring:
+    """Nets by layer alone, to put one unit's gate and diffusion on chosen nets."""
+
+    def __init__(self, gate, diffusion):
+        self.nets = {"GatPoly": gate, "sd": diffusion}
+
+    def net(self, layer, x, y):
+        return self.nets[layer]
+
+
+@pytest.mark.parametrize("gate, diffusion, found", [
+    ("VSS", "VSS", ("dummy", "dummy")), ("VDD", "VDD", ("dummy", "dummy")),
+    ("ga", "db", ("A", "replica")), ("gb", "da", ("B", "replica")),
+])
+def test_role_of_one_unit(gate, diffusion, found):
+    assert readback._role(FakeWiring(gate, diffusion), [db.Box(0, 0, 130, 1000)], "unit") == found
+
+
+@pytest.mark.parametrize("gate, diffusion, message", [
+    ("VSS", "sa", "a dummy with its gate on VSS, but its diffusion reaches sa"),
+    ("VDD", "VSS", "a dummy with its gate on VDD, but its diffusion reaches VSS"),
+    ("ga", "da", "gate on ga, but its sources and drains reach da"),
+    ("ga", None, "a source or drain reaches no labelled port"),
+    (None, "VSS", "its gates reach None, not one labelled port"),
+])
+def test_role_of_a_miswired_unit_fails(gate, diffusion, message):
+    with pytest.raises(ReadbackError, match=message):
+        readback._role(FakeWiring(gate, diffusion), [db.Box(0, 0, 130, 1000)], "unit")
