@@ -218,7 +218,10 @@ def check_stored(gds: str, params: str) -> str:
 
     primitive = load_cell_file(params)
     primitive.check()
-    cell = readback.read_gds(gds, None)
+    try:
+        cell = readback.read_gds(gds, primitive.name)
+    except readback.ReadbackError:
+        cell = readback.read_gds(gds)
     checks.check(primitive, cell)
     if cell.name != primitive.name:
         raise readback.ReadbackError(f"{gds}: drawn as {params} asks, but its top cell is {cell.name} and the cell file names {primitive.name}")

@@ -201,3 +201,14 @@ def test_refusal_names_the_table_of_the_parameter(tmp_path, text, message):
     assert result.returncode == 2
     assert message in result.stderr, result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_check_finds_its_cell_among_several_top_cells(tmp_path):
+    gds, cell_file = built(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.create_cell("beside")
+    layout.write(str(gds))
+    assert len(layout.top_cells()) == 2
+    result = run(["check", str(gds), str(cell_file)])
+    assert result.returncode == 0, result.stderr
