@@ -6,6 +6,7 @@ import math
 import klayout.db as db
 
 from . import draw, sizes, tech
+from .body import Body
 from .capreplica import CapReplica
 from .diffpair import STUB, TRACK, TRACK_SPACE, DiffPair, Row, Stub, check_pattern, drain_via, pin, stub_to_track, tie_dummies
 from .guardring import GuardRing
@@ -40,16 +41,28 @@ class LnaCore(Primitive):
     def check(self) -> None:
         if self.m1.device != "sg13_lv_nmos":
             raise ParameterError(f"m1.device {self.m1.device}: the core is drawn for sg13_lv_nmos in a ptap ring")
-        within("m1", self.m1.check)
-        check_pattern(self.pattern, self.m1.nf, "m1.nf")
+        nf = self.m1.nf
+        if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+            raise ParameterError(f"m1.nf {nf}: the finger count must be a whole number of at least 1")
+        # the pair is drawn in units, so the finger count is checked by the pattern, not as one device
+        within("m1", dataclasses.replace(self.m1, nf=1).check)
+        check_pattern(self.pattern, nf, "m1.nf")
         check_pattern(self.pattern, self.cn_fingers, "cn_fingers")
         self.pair.check()
         self.replica_unit.check()
 
+        # latch-up reach of both rows to the ring drawn around them
+        probe = tech.new_layout()
+        frame = self.frame(probe.create_cell(self.name))
+        body = Body(device=self.m1.device, ring="ptap")
+        for row in frame["rows"]:
+            body.check_reach(frame["box"], row.box())
+
     @property
     def pair(self) -> DiffPair:
         m1 = self.m1
-        return DiffPair(device=m1.device, w=m1.w, l=m1.l, nf=m1.nf, pattern=self.pattern, dummies=self.dummies, ring="")
+        # the pair's bulk is the core's own ptap ring, drawn around both rows
+        return DiffPair(device=m1.device, w=m1.w, l=m1.l, nf=m1.nf, pattern=self.pattern, dummies=self.dummies, ring="ptap")
 
     @property
     def replica_unit(self) -> Mosfet:

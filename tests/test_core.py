@@ -111,3 +111,17 @@ def test_free_x_keeps_a_free_middle(taken, low, high, expected):
 ])
 def test_free_x_breaks_a_tie_to_the_left(taken, expected):
     assert free_x(taken, 4.0, 7.0) == expected
+
+
+def test_core_reach_is_taken_to_its_own_ring():
+    # a tall M1 needs no tie strip in the core, whose ptap ring holds both rows
+    LnaCore(m1=Mosfet(w=20.0, nf=8), cn_fingers=4, dummies=1).check()
+    LnaCore(m1=Mosfet(w=36.0, nf=8), cn_fingers=4, dummies=1).check()
+    with pytest.raises(ParameterError, match=r"^w 36 um: the middle of the diffusion lies .* from the ptap ring"):
+        LnaCore(m1=Mosfet(w=36.0, nf=128), cn_fingers=64, pattern="ABBAABBA", dummies=1).check()
+
+
+@pytest.mark.parametrize("nf", [0, -2])
+def test_core_finger_count_is_named(nf):
+    with pytest.raises(ParameterError, match=rf"^m1.nf {nf}: "):
+        LnaCore(m1=Mosfet(w=1.0, nf=nf), cn_fingers=4).check()

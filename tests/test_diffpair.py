@@ -183,3 +183,11 @@ def test_ring_reach_to_the_middle_of_a_long_tall_row():
     DiffPair(device="sg13_lv_pmos", w=32.935, nf=128, pattern="ABBAABBA", dummies=0, ring="ntap").check()
     with pytest.raises(ParameterError, match=r"^w 32\.94 um: the middle of the diffusion lies 20\.0275 um from the ntap ring .* LU\.a"):
         DiffPair(device="sg13_lv_pmos", w=32.94, nf=128, pattern="ABBAABBA", dummies=0, ring="ntap").check()
+
+
+@pytest.mark.parametrize("fields", SETS)
+def test_core_box_is_the_drawn_rows_box(fields):
+    pair = DiffPair(**fields)
+    layout = tech.new_layout()
+    frame = pair.draw_row(layout.create_cell("probe"))
+    assert pair.core_box() == pytest.approx(frame["box"], abs=1e-9)
