@@ -43,6 +43,10 @@ class CapReplica(Primitive):
         return self.like.w
 
     @property
+    def length(self) -> float:
+        return self.device.length
+
+    @property
     def name(self) -> str:
         return self.device.name
 

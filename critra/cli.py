@@ -10,15 +10,10 @@ from . import sizes
 from .capreplica import CapReplica
 from .core import LnaCore
 from .diffpair import DiffPair
-from .guardring import GuardRing
 from .mosfet import Mosfet
 from .primitive import ParameterError, within
 from .ringed import Ringed
 from .tech import TechError
-from .viastack import ViaStack
-
-
-WIRES = ("a via stack", "a bare guard ring")
 
 
 def ring_kind(values: dict) -> str:
@@ -70,7 +65,7 @@ def build_capreplica(values: dict):
 
 def build_guardring(values: dict):
     if "around" not in values:
-        no_device(WIRES[1])
+        no_device("a bare guard ring")
     inner = build(values["around"])
     if isinstance(inner, Ringed):
         inner = inner.inner
@@ -95,7 +90,7 @@ def build_core(values: dict):
 
 
 def build_viastack(values: dict):
-    no_device(WIRES[0])
+    no_device("a via stack")
 
 
 BUILDERS = {"viastack": build_viastack, "mosfet": build_mosfet, "diffpair": build_diffpair, "capreplica": build_capreplica,

@@ -24,8 +24,7 @@ class Ringed(Primitive):
             raise ParameterError("inner: a ring needs a transistor or a replica to enclose")
         self.inner.check()
         self.body.check()
-        length = self.inner.device.length if hasattr(self.inner, "like") else self.inner.length
-        self.body.check_reach(self.inner.bbox(), (0.0, 0.0, length, self.inner.w))
+        self.body.check_reach(self.inner.bbox(), (0.0, 0.0, self.inner.length, self.inner.w))
 
     @property
     def body(self) -> Body:
