@@ -9,6 +9,7 @@ from .diffpair import DiffPair, row_offset
 from .guardring import GuardRing
 from .mosfet import Mosfet
 from .ringed import Ringed
+from .spiral import Spiral
 from .viastack import ViaStack
 
 
@@ -33,6 +34,20 @@ def _ring(cell: db.Cell, kind: str, width: float = 0.5, around=None) -> None:
     found = readback.ring(cell, kind, around, pitch)
     if not found["closed"]:
         raise readback.ReadbackError(f"ring: {found['reason']}")
+
+
+def _spiral(spiral: Spiral, cell: db.Cell) -> None:
+    windows = [(box.left, box.bottom, box.right, box.top) for box in spiral.windows()]
+    measured = readback.spiral(cell, windows)
+    if measured["turns"] != spiral.turns:
+        raise readback.ReadbackError(f"turns: expected {spiral.turns:g} per half ({round(2 * spiral.turns)} rings), "
+                                     f"measured {measured['turns']:g} ({int(2 * measured['turns'])} rings)")
+    space = spiral.space if spiral.rings > 1 or spiral.collar else None
+    readback.compare({"width": spiral.width, "space": space, "od": spiral.od, "shape": spiral.shape,
+                      "centertap": spiral.centertap, "collar": spiral.collar, "nr_r": spiral.rings}, measured)
+    if not measured["mirrored"] or measured["uneven_um2"] > 0:
+        raise readback.ReadbackError(f"symmetry: the two halves differ by {measured['uneven_um2']:g} um2 of metal and cuts "
+                                     "outside the crossover windows")
 
 
 def check(primitive, cell: db.Cell) -> None:
@@ -69,6 +84,8 @@ def check(primitive, cell: db.Cell) -> None:
         empty = [cut for cut in primitive.cuts if not measured["cuts"].get(cut)]
         if empty:
             raise readback.ReadbackError(f"cuts: no {', '.join(empty)} between the stack's metals")
+    elif isinstance(primitive, Spiral):
+        _spiral(primitive, cell)
     elif isinstance(primitive, GuardRing):
         _ring(cell, primitive.kind, primitive.width, primitive.around)
     else:

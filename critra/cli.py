@@ -10,9 +10,12 @@ from . import sizes
 from .capreplica import CapReplica
 from .core import LnaCore
 from .diffpair import DiffPair
+from .inductance import ItfError
 from .mosfet import Mosfet
+from .parasitics import StackError
 from .primitive import ParameterError, within
 from .ringed import Ringed
+from .spiral import Spiral
 from .tech import TechError
 
 
@@ -89,12 +92,19 @@ def build_core(values: dict):
     return dataclass_with_label(core, values.get("name", "lna_core"))
 
 
+def build_spiral(values: dict):
+    spiral = Spiral(turns=values["turns"], width=values["width"], space=values["space"], od=values["od"],
+                    metal=str(values.get("metal", "TopMetal2")), centertap=bool(values.get("centertap", False)),
+                    shape=str(values.get("shape", "octagon")), label=values.get("name", ""))
+    return spiral
+
+
 def build_viastack(values: dict):
     no_device("a via stack")
 
 
 BUILDERS = {"viastack": build_viastack, "mosfet": build_mosfet, "diffpair": build_diffpair, "capreplica": build_capreplica,
-            "guardring": build_guardring, "core": build_core}
+            "guardring": build_guardring, "core": build_core, "spiral": build_spiral}
 
 
 def build(values: dict):
@@ -173,9 +183,24 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--sizes", help="sizes file (default design/lna/sizes.toml)")
     common(sub)
 
+    sub = kinds.add_parser("spiral", help="symmetric spiral inductor on TopMetal2, kit device inductor or inductor3")
+    sub.add_argument("--turns", type=float, required=True, help="turns of each half, in steps of 0.5 (the winding has twice as many rings)")
+    sub.add_argument("--width", type=float, required=True, help="track width, um")
+    sub.add_argument("--space", type=float, required=True, help="space between tracks, um")
+    sub.add_argument("--od", type=float, required=True, help="outer diameter of the winding, flat to flat, um")
+    sub.add_argument("--metal", default="TopMetal2", help="winding metal (TopMetal2, the only one with inductor rules)")
+    sub.add_argument("--shape", default="octagon", help="octagon or square")
+    sub.add_argument("--centertap", action="store_true", help="draw the centre tap LC (kit device inductor3)")
+    common(sub)
+
     files = commands.add_parser("build", help="draw every cell file (cells/*.toml) and check its read-back")
     files.add_argument("files", nargs="+", help="cell parameter files")
     files.add_argument("-o", "--output", default=".", help="folder for the views (default: the current folder)")
+
+    model = commands.add_parser("model", help="read a spiral back from its GDS and write its pi model as NAME.lib")
+    model.add_argument("gds", help="the spiral's GDS")
+    model.add_argument("-o", "--output", help="folder for NAME.lib (default: beside the GDS)")
+    model.add_argument("--frequency", type=float, default=5.8e9, help="frequency of R, Hz (default 5.8e9)")
 
     check = commands.add_parser("check", help="read a stored GDS back against a cell file; exit 2 at the first difference")
     check.add_argument("gds", help="the cell's GDS")
@@ -183,19 +208,24 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
-def write_checked(primitive, output: str) -> tuple[Path, Path]:
-    """Write both views, then read the GDS back and hold it to the parameters."""
-    from . import checks, readback
+def write_checked(primitive, output: str) -> tuple[Path, ...]:
+    """Write both views, then read the GDS back and hold it to the parameters.
+
+    A cell that holds a spiral also gets its own extraction, NAME.ext.spice, because Magic extracts no inductor."""
+    from . import checks, extract, readback
 
     gds, netlist = primitive.write(output)
+    written = [gds, netlist]
     try:
         cell = readback.read_gds(gds)
         checks.check(primitive, cell)
+        if isinstance(primitive, Spiral):
+            written.append(extract.write(gds, gds.with_suffix(".ext.spice"), list(primitive.ports), primitive.name))
     except Exception:
-        gds.unlink(missing_ok=True)
-        netlist.unlink(missing_ok=True)
+        for path in written + [gds.with_suffix(".ext.spice")]:
+            path.unlink(missing_ok=True)
         raise
-    return gds, netlist
+    return tuple(written)
 
 
 def load_cell_file(path: str):
@@ -223,9 +253,46 @@ def check_stored(gds: str, params: str) -> str:
     return f"{gds}: matches {params}"
 
 
+def write_model(gds: str, output: str | None, frequency: float) -> Path:
+    """Read the spiral back and write its pi model beside the GDS, or in output."""
+    from . import inductance, readback, tech
+
+    cell = readback.read_gds(gds)
+    measured = readback.spiral(cell)
+    geometry = inductance.Geometry(measured["shape"], int(round(2 * measured["turns"])), measured["width"],
+                                   measured["space"] if measured["space"] is not None else tech.rule("TM2_b"),
+                                   measured["od"])
+    tapped = measured["centertap"]
+    model = inductance.pi_model(geometry, frequency, inductance.lead_length(geometry, tapped))
+    ground = inductance.collar_capacitance(geometry, tapped)
+    name = cell.name
+    lines = [f"* {name}: pi model read back from {Path(gds).name} by critra model, R at {frequency / 1e9:g} GHz",
+             f"* turns {measured['turns']:g} per half, w {geometry.w:g} um, s {geometry.s:g} um, od {geometry.od:g} um, "
+             f"{geometry.shape}; L {model.l * 1e9:.4g} nH, R {model.r:.4g} ohm, Q {model.q:.3g}"]
+    if tapped:
+        lines += [f".subckt {name} LA LC LB SUB",
+                  f"L1 LA n1 {model.l_half:.6g}", f"R1 n1 LC {model.r / 2:.6g}",
+                  f"L2 LC n2 {model.l_half:.6g}", f"R2 n2 LB {model.r / 2:.6g}",
+                  f"K1 L1 L2 {model.k:.6g}",
+                  f"C1 LA SUB {model.c_end / 2:.6g}", f"C2 LC SUB {model.c_end + ground:.6g}",
+                  f"C3 LB SUB {model.c_end / 2:.6g}"]
+    else:
+        lines += [f".subckt {name} LA LB SUB", f"L1 LA n1 {model.l:.6g}", f"R1 n1 LB {model.r:.6g}",
+                  f"C1 LA SUB {model.c_end:.6g}", f"C2 LB SUB {model.c_end:.6g}"]
+    lines.append(f".ends {name}")
+    folder = Path(output) if output else Path(gds).parent
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{Path(gds).stem}.lib"
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
 def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
+        if arguments.command == "model":
+            print(write_model(arguments.gds, arguments.output, arguments.frequency))
+            return 0
         if arguments.command == "check":
             print(check_stored(arguments.gds, arguments.params))
             return 0
@@ -234,15 +301,13 @@ def main(argv: list[str] | None = None) -> int:
             for path, primitive in loaded:
                 primitive.check()
             for path, primitive in loaded:
-                gds, netlist = write_checked(primitive, arguments.output)
-                print(f"{path}: {gds} {netlist}")
+                print(f"{path}: {' '.join(str(view) for view in write_checked(primitive, arguments.output))}")
             return 0
         values = {key: value for key, value in vars(arguments).items() if value is not None}
         primitive = build(values)
-        gds, netlist = write_checked(primitive, arguments.output)
-        print(f"{gds}\n{netlist}")
+        print("\n".join(str(view) for view in write_checked(primitive, arguments.output)))
         return 0
-    except (ParameterError, TechError, ValueError) as error:
+    except (ParameterError, TechError, ValueError, StackError, ItfError) as error:
         print(f"critra: error: {error}", file=sys.stderr)
         return 2
 

@@ -459,6 +459,95 @@ def ring(cell: db.Cell, kind: str, around=None, pitch: float | None = None) -> d
     return result
 
 
+# Spirals
+
+
+def _label_texts(cell: db.Cell, name: str, purpose: str) -> list[tuple[str, db.Point]]:
+    layout = cell.layout()
+    number, datatype = tech.layer(name, purpose)
+    found = layout.find_layer(number, datatype)
+    if found is None:
+        return []
+    texts = []
+    shapes = cell.begin_shapes_rec(found)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            texts.append((shape.text_string, shapes.trans() * shape.text_pos))
+        shapes.next()
+    return texts
+
+
+def _intervals(region: db.Region, ray: db.Box) -> list[tuple[int, int]]:
+    """x extents of the pieces of region that a thin horizontal box crosses, left to right."""
+    pieces = (region & db.Region(ray)).merged()
+    return sorted((polygon.bbox().left, polygon.bbox().right) for polygon in pieces.each())
+
+
+def spiral(cell: db.Cell, windows: list | None = None) -> dict:
+    """Turns, width, space, outer diameter, shape and symmetry of the one spiral in a cell.
+
+    The rings are counted along a ray from the winding's centre to the right, where no crossing or lead
+    lies. The winding's TopMetal2 pieces are the deck's turn count, and a ray that finds one interval
+    more than there are pieces has met the tap's collar. Symmetry is the mirror of the winding's metal and
+    cuts about the centre line, outside the crossover windows given (boxes in um).
+    """
+    _check_units(cell)
+    marker = _layer_region(cell, "IND")
+    if marker.count() != 1:
+        raise ReadbackError(f"spiral: expected one IND marker, found {marker.count()}")
+    box = marker.bbox()
+    centre_x, centre_y = box.center().x, box.center().y
+    devices = [text for text, _ in _label_texts(cell, "TEXT", "drawing") if text.lower().startswith("inductor")]
+    if len(devices) != 1 or devices[0] not in ("inductor2", "inductor3"):
+        raise ReadbackError(f"spiral: expected one device text inductor2 or inductor3 in the marker, found {devices or 'none'}")
+
+    top2 = _layer_region(cell, "TopMetal2") & marker
+    top1 = _layer_region(cell, "TopMetal1") & marker
+    cuts = _layer_region(cell, "TopVia2") & marker
+    if top2.is_empty():
+        raise ReadbackError("spiral: no TopMetal2 inside the IND marker")
+
+    right = _intervals(top2, db.Box(centre_x, centre_y - 1, box.right, centre_y + 1))
+    left = _intervals(top2, db.Box(box.left, centre_y - 1, centre_x, centre_y + 1))
+    pieces = top2.merged().count()
+    collar = len(right) - pieces
+    if collar not in (0, 1) or not right:
+        raise ReadbackError(f"spiral: {len(right)} TopMetal2 tracks on the ray to the right, but {pieces} pieces in the winding")
+    rings = right[:len(right) - collar]
+    widths = sorted({_um(x2 - x1) for x1, x2 in right})
+    spaces = sorted({_um(right[index + 1][0] - right[index][1]) for index in range(len(right) - 1)})
+    mirrored = [(2 * centre_x - x2, 2 * centre_x - x1) for x1, x2 in reversed(left)]
+
+    # mirror about the centre line, outside the crossover windows
+    outside = db.Region(box)
+    for window in windows or []:
+        outside -= db.Region(_box_dbu(window))
+    flip = db.Trans(db.Trans.M90, 2 * centre_x, 0)
+    uneven = 0
+    for layer in (top2, top1, cuts):
+        difference = (layer ^ layer.transformed(flip)) & outside
+        uneven += difference.area()
+
+    # a square ring keeps its corner, an octagon cuts it
+    edge = rings[-1][1]
+    probe = edge - centre_x - 50
+    corner = db.Region(db.Box(edge - 50, centre_y + probe, edge - 10, centre_y + probe + 40))
+    square = (top2 & corner).area() == corner.area()
+    return {
+        "turns": len(rings) / 2,
+        "width": widths[0] if len(widths) == 1 else widths,
+        "space": (spaces[0] if len(spaces) == 1 else spaces) if spaces else None,
+        "od": _um(2 * (rings[-1][1] - centre_x)),
+        "shape": "square" if square else "octagon",
+        "centertap": devices[0] == "inductor3",
+        "collar": bool(collar),
+        "mirrored": mirrored == right,
+        "uneven_um2": round(uneven * tech.DBU * tech.DBU, 6),
+        "nr_r": pieces,
+    }
+
+
 # Comparison
 
 

@@ -3,7 +3,7 @@ Design review
 
 The LNA is a pseudo-differential common-source stage without a cascode, neutralised by cross-coupled replica capacitors and matched with on-chip spirals. Before layout, the review of the plan worked concrete cases that would make a correct-looking design fail on silicon or in sign-off. Each finding below was checked against the kit or the ``signoff`` manual before the plan was changed.
 
-Note that every figure on this page is an estimate from the plan's review, worked on models outside this repository (schematic models of the core with the kit's transistor models and ideal passives). None of them is a run of this repository, which has no LNA benches, spirals or bias circuit yet. They tell us where to look, and the design is judged only by the runs that replace them.
+Note that every figure on this page is an estimate from the plan's review, worked on models outside this repository (schematic models of the core with the kit's transistor models and ideal passives). None of them is a run of this repository, which has no LNA benches or bias circuit yet. They tell us where to look, and the design is judged only by the runs that replace them.
 
 The last column of the findings names the test or run that will show the finding is handled once it is built, with its key in the sign-off pending list (``signoff/pending``). A row stays "not built yet" until that test exists and passes.
 
@@ -28,7 +28,7 @@ Findings
      - The kit's spiral symbols do not fit a subcircuit with our own pin order. They netlist ``X.. p m sub inductor`` and ``X.. LA LC LB sub inductor3`` and append ``m=``. In the review, a ``.subckt inductor3 LA LB LC`` stopped ngspice with "Too many parameters", and with only the pin count corrected the source of M1b landed on the centre tap.
      - high
      - The subcircuits are ``inductor LA LB SUB`` and ``inductor3 LA LC LB SUB``, in the kit's order, with the substrate pin on the ring ground and no ``m=``. A test netlists one instance of each kind, simulates it and runs the kit's LVS deck on its layout.
-     - a netlist, simulation and LVS test of one ``inductor`` and one ``inductor3``, not built yet (``critra:model:spice``)
+     - ``tests/test_netlist.py`` netlists one ``inductor`` and one ``inductor3`` from the kit's symbols with xschem, drops ``m=1`` and simulates them with ``models/inductors.lib`` (L_total and L_half within 5 %); ``signoff``'s lvs runs the kit's deck on ``spiral_2t`` and ``spiral_ct`` and passes
    * - 3
      - LVS cannot see a split ground. Each half of a split ptap ring taps the substrate, and both the kit's deck and ``signoff`` join nets through the substrate, so the two halves extract as one VSS. Unjoined ground pads are what made the chips of "Design of a Low-voltage (0.7 V) Transformer-feedback LNA for Wireless LAN and a UWB LNA for UWB Systems" fail (sections 2.4.3, 3.4.3 and 4.1).
      - high
@@ -68,7 +68,7 @@ Findings
      - Spiral capacitance kept inside the pi model makes the own extraction fail the ``signoff`` rule that it holds at least half of Magic's wiring capacitance. In the review, Magic counted 242 fF for one 6 nH gate spiral, and the four spirals were estimated at 0.9 to 1.2 pF. A plate-only estimate reached 21 % of Magic's figure.
      - high
      - The model's capacitance is switched off by a model parameter in the extracted netlist, and the own extraction writes the area and fringe capacitance of the spiral metal as wiring. A test holds each spiral net against Magic's figure, and every spiral cell goes through pex.
-     - the own extraction held against Magic on each spiral net, and pex of every spiral cell, not built yet (``critra:extract:own``, ``critra:cell:spiral``, ``lna:pex``)
+     - ``tests/test_extract.py`` holds the own extraction's spiral capacitance within 25 % of Magic's figure on three spirals, and pex passes on ``spiral_2t`` and ``spiral_ct`` with ``cmodel=0``. Magic's figure as drawn is cut by the fill-block layers (``critra:pex:magic_nofill``). The LNA's pex is not built yet (``lna:pex``)
    * - 11
      - The match and gain budgets left out the spirals' own capacitance, which the review put at 50 to 80 fF at each gate against 112 fF of device. With it Lg falls to 4 to 5 nH, Ls rises to 2 to 2.5 nH per side, and the estimated gain drops to 13.0 dB at tt and 12.2 dB at ``slow_hot`` before Cout and extraction losses.
      - medium

@@ -1,0 +1,484 @@
+"""Closed-form model of the symmetric spiral on TopMetal2: inductance, loss and capacitance from the kit's layer stack."""
+
+import dataclasses
+import functools
+import math
+import re
+from pathlib import Path
+
+from . import tech
+from .primitive import ParameterError
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.8541878128e-12
+WINDING = "TopMetal2"
+UNDERPASS = "TopMetal1"
+CUT = "TopVia2"
+
+# how far each lead runs past the winding in critra's drawing: the IND marker's margin and the lead end (um)
+LEAD_MARGIN = 17.0
+
+# Mohan, Hershenson, Boyd and Lee, "Simple accurate expressions for planar spiral inductances": c1 to c4
+SHEET = {"square": (1.27, 2.07, 0.18, 0.13), "octagon": (1.07, 2.29, 0.0, 0.19)}
+
+# perimeter and area of the shape over its flat-to-flat size and its square
+PERIMETER = {"square": 4.0, "octagon": 8 * (math.sqrt(2) - 1)}
+AREA = {"square": 1.0, "octagon": 2 * (math.sqrt(2) - 1)}
+
+
+class ItfError(RuntimeError):
+    pass
+
+
+# Layer stack
+
+@dataclasses.dataclass(frozen=True)
+class Conductor:
+    name: str
+    thickness: float  # um
+    rpsq: float  # ohm per square
+    bottom: float  # um above the substrate
+
+    @property
+    def top(self) -> float:
+        return self.bottom + self.thickness
+
+    @property
+    def resistivity(self) -> float:
+        return self.rpsq * self.thickness * 1e-6
+
+
+@dataclasses.dataclass(frozen=True)
+class Dielectric:
+    name: str
+    thickness: float
+    er: float
+    bottom: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Via:
+    name: str
+    lower: str
+    upper: str
+    area: float  # um2
+    rpv: float  # ohm per cut
+
+
+@dataclasses.dataclass(frozen=True)
+class Stack:
+    path: Path
+    conductors: dict
+    dielectrics: tuple
+    vias: dict
+
+    def conductor(self, name: str) -> Conductor:
+        if name not in self.conductors:
+            raise ItfError(f"{self.path}: no CONDUCTOR {name}")
+        return self.conductors[name]
+
+    def via(self, name: str) -> Via:
+        if name not in self.vias:
+            raise ItfError(f"{self.path}: no VIA {name}")
+        return self.vias[name]
+
+    def between(self, bottom: float, top: float) -> tuple[float, float]:
+        """Height and series permittivity of the dielectric from bottom to top (um above the substrate)."""
+        height = top - bottom
+        if height <= 0:
+            raise ItfError(f"{self.path}: no dielectric between {bottom:g} and {top:g} um")
+        reach = 0.0
+        for layer in self.dielectrics:
+            reach += max(0.0, min(top, layer.bottom + layer.thickness) - max(bottom, layer.bottom)) / layer.er
+        return height, height / reach
+
+
+ENTRY = re.compile(r"(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{([^{}]*)\}")
+PAIRS = re.compile(r"(?:\s*\w+\s*=\s*[^\s=]+)*\s*")
+NEEDS = {"DIELECTRIC": ("THICKNESS", "ER"), "CONDUCTOR": ("THICKNESS", "RPSQ"), "VIA": ("FROM", "TO", "AREA", "RPV")}
+
+
+def itf_path() -> Path:
+    return tech.kit_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+
+
+def _number(path: Path, number: int, key: str, text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise ItfError(f"{path}:{number}: {key}={text} is not a number") from None
+    if not value > 0:
+        raise ItfError(f"{path}:{number}: {key}={text} must be positive")
+    return value
+
+
+@functools.cache
+def stack(path: Path | None = None) -> Stack:
+    """Conductors, dielectrics and vias of an itf file, the kit's typical one unless a path is given."""
+    path = Path(path) if path is not None else itf_path()
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ItfError(f"{path}: no such file, so the layer stack is unknown") from None
+
+    entries = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("$") or re.fullmatch(r"TECHNOLOGY\s*=\s*\S+", line):
+            continue
+        found = ENTRY.fullmatch(line)
+        if not found or not PAIRS.fullmatch(found.group(3)):
+            raise ItfError(f"{path}:{number}: cannot read {line!r}")
+        kind, name, body = found.groups()
+        values = dict(re.findall(r"(\w+)\s*=\s*([^\s=]+)", body))
+        missing = [key for key in NEEDS[kind] if key not in values]
+        if missing:
+            raise ItfError(f"{path}:{number}: {kind} {name} has no {', '.join(missing)}")
+        entries.append((number, kind, name, values))
+
+    # Conductors sit on the dielectric below them and add no height, as itf stacks them.
+    conductors, dielectrics, vias = {}, [], {}
+    height = 0.0
+    for number, kind, name, values in reversed(entries):
+        if kind == "DIELECTRIC":
+            thickness = _number(path, number, "THICKNESS", values["THICKNESS"])
+            dielectrics.append(Dielectric(name, thickness, _number(path, number, "ER", values["ER"]), height))
+            height += thickness
+        elif kind == "CONDUCTOR":
+            if name in conductors:
+                raise ItfError(f"{path}:{number}: CONDUCTOR {name} given twice")
+            conductors[name] = Conductor(name, _number(path, number, "THICKNESS", values["THICKNESS"]),
+                                         _number(path, number, "RPSQ", values["RPSQ"]), height)
+        else:
+            vias[name] = Via(name, values["FROM"], values["TO"], _number(path, number, "AREA", values["AREA"]),
+                             _number(path, number, "RPV", values["RPV"]))
+    return Stack(path, conductors, tuple(dielectrics), vias)
+
+
+# Geometry
+
+@dataclasses.dataclass(frozen=True)
+class Geometry:
+    """Sizes in um; od is flat to flat across the outer edge of ring 0, and ring i's centreline
+    lies at half-size od/2 - w/2 - i (w + s)."""
+
+    shape: str = "octagon"
+    rings: int = 2
+    w: float = 8.0
+    s: float = 3.0
+    od: float = 100.0
+
+    def __post_init__(self):
+        if self.shape not in SHEET:
+            raise ParameterError(f"shape {self.shape!r}: one of {', '.join(SHEET)}")
+        if isinstance(self.rings, bool) or int(self.rings) != self.rings or self.rings < 1:
+            raise ParameterError(f"rings {self.rings}: a whole number of at least 1")
+        for name in ("w", "s", "od"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ParameterError(f"{name} {value}: must be a positive size in um")
+        if self.din <= 0:
+            raise ParameterError(f"od {self.od:g} um: {self.rings} rings of w {self.w:g} at s {self.s:g} "
+                                 f"leave an inner diameter of {self.din:g} um, which must be positive")
+
+    @classmethod
+    def from_inner(cls, shape: str, rings: int, w: float, s: float, din: float) -> "Geometry":
+        return cls(shape, rings, w, s, din + 2 * rings * w + 2 * (rings - 1) * s)
+
+    @property
+    def din(self) -> float:
+        return self.od - 2 * self.rings * self.w - 2 * (self.rings - 1) * self.s
+
+    @property
+    def davg(self) -> float:
+        return (self.od + self.din) / 2
+
+    @property
+    def fill(self) -> float:
+        return (self.od - self.din) / (self.od + self.din)
+
+    @property
+    def pitch(self) -> float:
+        return self.w + self.s
+
+    @property
+    def length(self) -> float:
+        """Centreline length of every ring together; the mean ring lies at davg."""
+        return self.rings * PERIMETER[self.shape] * self.davg
+
+    @property
+    def crossings(self) -> int:
+        return self.rings - 1
+
+    @property
+    def turns(self) -> float:
+        """Turns per half, as the project counts them."""
+        return self.rings / 2
+
+
+# Inductance
+
+def sheet(shape: str, turns: float, dout: float, din: float) -> float:
+    """Current-sheet inductance in H of a winding from dout to din (um)."""
+    c1, c2, c3, c4 = SHEET[shape]
+    rho = (dout - din) / (dout + din)
+    return MU0 * turns ** 2 * (dout + din) / 2 * 1e-6 * c1 / 2 * (math.log(c2 / rho) + c3 * rho + c4 * rho ** 2)
+
+
+def total_inductance(geometry: Geometry) -> float:
+    return sheet(geometry.shape, geometry.rings, geometry.od, geometry.din)
+
+
+def row(rings: int) -> float:
+    """Sum over every ordered pair of rings of -ln(distance / pitch), signed + for like and - for
+    opposite currents, in a row whose currents alternate ring by ring.
+
+    Wallis' product gives it in closed form, exact for 2 and 3 rings and within 0.07 of the sum up to 15."""
+    if rings % 2:
+        return (rings - 3) * math.log(2 / math.pi) - 2 * math.log(2) - math.log(rings / 3) / 2
+    return (rings - 2) * math.log(2 / math.pi) + math.log(rings / 2) / 2
+
+
+def leakage(geometry: Geometry, itf: Path | None = None) -> float:
+    """Inductance in H of the difference of the two halves' currents (half A less half B).
+
+    Neighbouring rings belong to opposite halves, so the difference current alternates in sign from ring
+    to ring and its flux stays between the rings, as between the strips of a two-wire line. We sum it as
+    parallel strips of the mean ring length: each strip with itself at its geometric mean distance
+    0.2235 (w + t), every pair through row(). With an odd count one ring's worth of current is left over,
+    and we take it as a lone loop at the mean diameter, whose two halves hardly couple."""
+    thickness = stack(itf).conductor(WINDING).thickness
+    rings, w = geometry.rings, geometry.w
+    lone = rings % 2
+    gmd = 0.2235 * (w + thickness)
+    mean = geometry.length / rings * 1e-6
+    lines = MU0 / (2 * math.pi) * mean * ((rings - lone) * math.log(geometry.pitch / gmd) + row(rings))
+    loop = sheet(geometry.shape, 1, geometry.davg + w, geometry.davg - w) if lone else 0.0
+    return lines + loop
+
+
+def halves(geometry: Geometry, itf: Path | None = None) -> tuple[float, float]:
+    """Inductance of one half (LA to LC) in H and the coupling factor k between the halves.
+
+    Each half carries half the whole current plus or minus half the difference current, and the
+    mirror symmetry cancels the cross terms. So L_half = (L_total + L_diff) / 4 and the mutual
+    inductance is (L_total - L_diff) / 4. Because the halves are interleaved ring by ring, L_diff
+    is small, and k lies between about 0.4 and 0.9 from two rings up."""
+    whole = total_inductance(geometry)
+    difference = leakage(geometry, itf)
+    return (whole + difference) / 4, (whole - difference) / (whole + difference)
+
+
+# Resistance
+
+def cuts_per_landing(w: float) -> int:
+    """TopVia2 cuts where a ring drops to TopMetal1: rows across w, two along the track."""
+    rules = tech.cut_rules(CUT)
+    margin = max(rules["below"], rules["above"])
+    rows = math.floor((w - 2 * margin + rules["space"]) / (rules["size"] + rules["space"]) + 1e-9)
+    if rows < 1:
+        raise ParameterError(f"w {w:g} um: too narrow for one {CUT} cut with its enclosure")
+    return 2 * rows
+
+
+def underpass_length(geometry: Geometry) -> float:
+    return geometry.crossings * (geometry.w * (1 + math.sqrt(2)) + geometry.s)
+
+
+def skin_factor(conductor: Conductor, frequency: float) -> float:
+    """AC over DC resistance of a track, from the effective thickness delta (1 - exp(-t / delta))
+    of Yue and Wong, "Physical modeling of spiral inductors on silicon"."""
+    if frequency <= 0:
+        return 1.0
+    depth = math.sqrt(conductor.resistivity / (math.pi * frequency * MU0)) * 1e6
+    return conductor.thickness / (depth * (1 - math.exp(-conductor.thickness / depth)))
+
+
+def resistance(geometry: Geometry, frequency: float = 0.0, leads: float = 0.0, cuts: int | None = None,
+               itf: Path | None = None) -> float:
+    """LA to LB in ohm.
+
+    leads is the TopMetal1 length of both leads together (um). It is zero by default, which leaves
+    only the underpasses on TopMetal1. cuts is the TopVia2 count per landing, two landings to an
+    underpass and one to each lead."""
+    layers = stack(itf)
+    winding, underpass, via = layers.conductor(WINDING), layers.conductor(UNDERPASS), layers.via(CUT)
+    if leads < 0:
+        raise ParameterError(f"leads {leads:g} um: a length cannot be negative")
+    cuts = cuts_per_landing(geometry.w) if cuts is None else cuts
+    if int(cuts) != cuts or cuts < 1:
+        raise ParameterError(f"cuts {cuts}: at least one {CUT} cut per landing")
+
+    landings = 2 * geometry.crossings + (2 if leads > 0 else 0)
+    upper = winding.rpsq * geometry.length / geometry.w * skin_factor(winding, frequency)
+    lower = underpass.rpsq * (underpass_length(geometry) + leads) / geometry.w * skin_factor(underpass, frequency)
+    return upper + lower + landings * via.rpv / cuts
+
+
+# Capacitance
+
+def substrate_capacitance(geometry: Geometry, itf: Path | None = None) -> float:
+    """Winding to substrate in F.
+
+    The rings sit closer to each other than to the substrate, so the winding is taken as one band:
+    its footprint over the oxide plus the fringe of its outer and inner edge (half the two-edge term
+    of Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances")."""
+    layers = stack(itf)
+    winding = layers.conductor(WINDING)
+    height, er = layers.between(0.0, winding.bottom)
+    area = AREA[geometry.shape] * (geometry.od ** 2 - geometry.din ** 2)
+    edges = PERIMETER[geometry.shape] * (geometry.od + geometry.din)
+    fringe = 1.40 * (winding.thickness / height) ** 0.222
+    return EPS0 * er * (area / height + fringe * edges) * 1e-6
+
+
+def collar_capacitance(geometry: Geometry, tapped: bool, itf: Path | None = None) -> float:
+    """The tap collar's own band to substrate in F, zero where there is none."""
+    if not collar(geometry, tapped):
+        return 0.0
+    band = Geometry(geometry.shape, 1, geometry.w, geometry.s, geometry.od + 2 * geometry.pitch)
+    return substrate_capacitance(band, itf)
+
+
+def underpass_capacitance(geometry: Geometry, leads: float = 0.0, itf: Path | None = None) -> float:
+    """TopMetal2 over TopMetal1 in F: a w by w overlap at each crossing and the leads' whole length under the rings."""
+    layers = stack(itf)
+    height, er = layers.between(layers.conductor(UNDERPASS).top, layers.conductor(WINDING).bottom)
+    overlap = geometry.crossings * geometry.w ** 2 + geometry.w * leads
+    return EPS0 * er * overlap / height * 1e-6
+
+
+# What critra draws round the winding
+
+def collar(geometry: Geometry, tapped: bool) -> bool:
+    """A tapped winding with an odd ring count returns its tap round a collar one pitch outside."""
+    return tapped and geometry.rings % 2 == 1
+
+
+def lead_length(geometry: Geometry, tapped: bool) -> float:
+    """TopMetal1 of both leads together (um), from the innermost ring out past the IND marker."""
+    extra = geometry.pitch if collar(geometry, tapped) else 0.0
+    return 2 * ((geometry.od - geometry.din) / 2 + extra + LEAD_MARGIN)
+
+
+def deck_d(geometry: Geometry, tapped: bool) -> float:
+    """d as the kit's deck measures it: from the width of the winding's outline, collar included."""
+    return geometry.din + (2 * geometry.pitch if collar(geometry, tapped) else 0.0)
+
+
+# Lumped model
+
+@dataclasses.dataclass(frozen=True)
+class PiModel:
+    frequency: float  # Hz
+    l: float  # H, LA to LB
+    r: float  # ohm, LA to LB
+    c_end: float  # F, to the substrate at each of LA and LB
+    c_under: float  # F, winding to underpasses
+    l_half: float  # H, LA to LC
+    k: float
+
+    @property
+    def q(self) -> float:
+        """Q of the series branch, capacitance left out."""
+        return 2 * math.pi * self.frequency * self.l / self.r
+
+
+def pi_model(geometry: Geometry, frequency: float, leads: float = 0.0, cuts: int | None = None,
+             itf: Path | None = None) -> PiModel:
+    """L and R from LA to LB at the frequency, half the substrate capacitance at each end."""
+    if not frequency > 0:
+        raise ParameterError(f"frequency {frequency}: must be positive")
+    half, k = halves(geometry, itf)
+    return PiModel(frequency, total_inductance(geometry), resistance(geometry, frequency, leads, cuts, itf),
+                   substrate_capacitance(geometry, itf) / 2, underpass_capacitance(geometry, leads, itf), half, k)
+
+
+# ngspice library
+
+def _parameters(itf: Path | None, tapped: bool) -> list[str]:
+    layers = stack(itf)
+    winding, underpass, via = layers.conductor(WINDING), layers.conductor(UNDERPASS), layers.via(CUT)
+    height, er = layers.between(0.0, winding.bottom)
+    gap, gap_er = layers.between(underpass.top, winding.bottom)
+    rules = tech.cut_rules(CUT)
+    octagon, square = SHEET["octagon"], SHEET["square"]
+
+    def pick(first: float, second: float) -> str:
+        return f"{first:.6g}*shape + {second:.6g}*(1 - shape)"
+
+    def skin(name: str, conductor: Conductor) -> list[str]:
+        return [
+            f".param delta{name} = {{sqrt({conductor.resistivity:.6g}/(pi*frequency*mu0))}}",
+            f".param skin{name} = {{{conductor.thickness * 1e-6:.6g}/(delta{name}*(1 - exp(-{conductor.thickness * 1e-6:.6g}/delta{name})))}}",
+        ]
+
+    return [
+        f".param pi = {math.pi:.15g}",
+        f".param mu0 = {MU0:.10g}",
+        f".param eps0 = {EPS0:.10g}",
+        ".param frequency = 5.8e9",
+        f".param c1 = {{{pick(octagon[0], square[0])}}}",
+        f".param c2 = {{{pick(octagon[1], square[1])}}}",
+        f".param c3 = {{{pick(octagon[2], square[2])}}}",
+        f".param c4 = {{{pick(octagon[3], square[3])}}}",
+        f".param perimeter = {{{pick(PERIMETER['octagon'], PERIMETER['square'])}}}",
+        f".param area = {{{pick(AREA['octagon'], AREA['square'])}}}",
+        # an odd ring count gives inductor3 its tap collar, which widens what the deck measures as d by a pitch each side
+        ".param lone = {nr_r - 2*floor(nr_r/2)}",
+        f".param collar = {{{'lone' if tapped else '0'}}}",
+        ".param din = {d - 2*collar*(w + s)}",
+        ".param od = {din + 2*nr_r*w + 2*(nr_r - 1)*s}",
+        ".param davg = {(od + din)/2}",
+        ".param rho = {(od - din)/(od + din)}",
+        ".param length = {nr_r*perimeter*davg}",
+        ".param leads = {2*((od - din)/2 + collar*(w + s) + margin)}",
+        ".param ltotal = {mu0*nr_r*nr_r*davg*c1/2*(ln(c2/rho) + c3*rho + c4*rho*rho)}",
+        f".param gmd = {{0.2235*(w + {winding.thickness * 1e-6:.6g})}}",
+        ".param row = {lone*((nr_r - 3)*ln(2/pi) - 2*ln(2) - ln(nr_r/3)/2) + (1 - lone)*((nr_r - 2)*ln(2/pi) + ln(nr_r/2)/2)}",
+        ".param loop = {lone*mu0*davg*c1/2*(ln(c2*davg/w) + c3*w/davg + c4*w*w/(davg*davg))}",
+        ".param leak = {mu0/(2*pi)*length/nr_r*((nr_r - lone)*ln((w + s)/gmd) + row) + loop}",
+        ".param lhalf = {(ltotal + leak)/4}",
+        ".param coupling = {(ltotal - leak)/(ltotal + leak)}",
+        *skin("2", winding),
+        *skin("1", underpass),
+        f".param cuts = {{2*floor((w - {2 * max(rules['below'], rules['above']) * 1e-6:.6g} + {rules['space'] * 1e-6:.6g})"
+        f"/{(rules['size'] + rules['space']) * 1e-6:.6g} + 1e-9)}}",
+        f".param rtotal = {{{winding.rpsq:.6g}*length/w*skin2 + {underpass.rpsq:.6g}*((nr_r - 1)*(w*(1 + sqrt(2)) + s) + leads)/w*skin1"
+        f" + 2*nr_r*{via.rpv:.6g}/cuts}}",
+        f".param csub = {{eps0*{er:.6g}*(area*(od*od - din*din)/{height * 1e-6:.6g}"
+        f" + {1.40 * (winding.thickness / height) ** 0.222:.6g}*perimeter*(od + din))}}",
+        f".param ccollar = {{collar*eps0*{er:.6g}*(area*((od + 2*(w + s))**2 - (od + 2*s)**2)/{height * 1e-6:.6g}"
+        f" + {1.40 * (winding.thickness / height) ** 0.222:.6g}*perimeter*(2*od + 4*s + 2*w))}}",
+        f".param cunder = {{eps0*{gap_er:.6g}*((nr_r - 1)*w*w + w*leads)/{gap * 1e-6:.6g}}}",
+    ]
+
+
+def library(itf: Path | None = None) -> str:
+    """models/inductors.lib: the same closed form as ngspice parameters, with R fixed at 5.8 GHz.
+
+    margin is how far each TopMetal1 lead runs past the winding: the IND marker's margin and the lead end."""
+    header = f"w=8u s=3u d=100u nr_r=2 shape=1 cmodel=1 margin={LEAD_MARGIN:g}u"
+    lines = ["* Symmetric spiral inductors on TopMetal2 (IHP SG13G2), closed-form model, generated by python -m critra.inductance", ""]
+    lines += [f".subckt inductor LA LB SUB {header}", *_parameters(itf, False),
+              "L1 LA n1 {ltotal}",
+              "R1 n1 LB {rtotal}",
+              "C1 LA SUB {cmodel*csub/2}",
+              "C2 LB SUB {cmodel*csub/2}",
+              ".ends inductor", ""]
+    lines += [f".subckt inductor3 LA LC LB SUB {header}", *_parameters(itf, True),
+              "L1 LA n1 {lhalf}",
+              "R1 n1 LC {rtotal/2}",
+              "L2 LC n2 {lhalf}",
+              "R2 n2 LB {rtotal/2}",
+              "K1 L1 L2 {coupling}",
+              "C1 LA SUB {cmodel*csub/4}",
+              "C2 LC SUB {cmodel*(csub/2 + ccollar)}",
+              "C3 LB SUB {cmodel*csub/4}",
+              "C4 LA LB {cmodel*cunder}",
+              ".ends inductor3"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    print(library(), end="")

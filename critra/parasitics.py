@@ -1,0 +1,193 @@
+"""Metal-to-substrate capacitance per um2 and per um of edge, from the kit's dielectric stack."""
+
+import argparse
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+from . import tech
+
+EPS0 = 8.8541878128  # aF/um
+METALS = tech.METALS
+
+# an edge with no facing edge of its layer within this many heights keeps its whole fringe
+HALO = 3.0
+
+# Magic's names for the metals in its extraction rules
+MAGIC_NAMES = {"Metal1": "allm1", "Metal2": "allm2", "Metal3": "allm3", "Metal4": "allm4", "Metal5": "allm5",
+               "TopMetal1": "allm6", "TopMetal2": "allm7"}
+
+
+class StackError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Layer:
+    kind: str  # DIELECTRIC or CONDUCTOR
+    name: str
+    thickness: float  # um
+    permittivity: float | None  # relative, dielectrics only
+
+
+@dataclasses.dataclass(frozen=True)
+class Coefficient:
+    metal: str
+    height: float  # um, metal bottom to substrate
+    thickness: float  # um
+    permittivity: float  # relative, series equivalent of the stack below
+    area: float  # aF/um2
+    fringe: float  # aF/um of edge
+
+    def capacitance(self, area_um2: float, perimeter_um: float) -> float:
+        """aF for a merged shape of this metal."""
+        return self.area * area_um2 + self.fringe * perimeter_um
+
+    @property
+    def halo(self) -> float:
+        """um; an edge whose nearest facing edge is this far or further keeps its whole fringe."""
+        return HALO * self.height
+
+    def shielding(self, space: float) -> float:
+        """Share of an edge's fringe left to the substrate when the nearest facing edge of this metal is space um away.
+
+        We take d / (d + H), with H the metal's height: none at d = 0, half at d = H. Between rings that move
+        together most of the field of a facing edge ends on the next ring, and this share is what still
+        reaches the substrate through the gap. We checked it against critra.field2d on TopMetal2 buses of
+        1 to 10 lines. Past the halo the edge keeps its whole fringe, so the share steps from 0.75 to 1 there.
+        """
+        if not space >= 0:
+            raise ValueError(f"space {space}: must be zero or more")
+        if space >= self.halo:
+            return 1.0
+        return space / (space + self.height)
+
+
+def itf_path() -> Path:
+    return tech.kit_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+
+
+def magic_tech_path() -> Path:
+    return tech.kit_root() / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+
+
+def _read(path: Path) -> str:
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise StackError(f"{path}: no such file") from None
+    except OSError as error:
+        raise StackError(f"{path}: {error.strerror}") from None
+
+
+_LAYER = re.compile(r"(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}\s*$")
+_FIELD = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def read_stack(path: Path | None = None) -> list[Layer]:
+    """Dielectrics and conductors of an ITF file, top first as the file lists them."""
+    path = Path(path or itf_path())
+    stack = []
+    for number, line in enumerate(_read(path).splitlines(), 1):
+        text = line.split("$", 1)[0].strip()
+        if not text or re.match(r"(TECHNOLOGY|VIA)\b", text):
+            continue
+        match = _LAYER.match(text)
+        if not match:
+            raise StackError(f"{path} line {number}: cannot read {line.strip()!r}")
+        kind, name, body = match.groups()
+        fields = dict(_FIELD.findall(body))
+        if _FIELD.sub("", body).strip():
+            raise StackError(f"{path} line {number}: cannot read {line.strip()!r}")
+        try:
+            thickness = float(fields["THICKNESS"])
+            permittivity = float(fields["ER"]) if kind == "DIELECTRIC" else None
+        except KeyError as missing:
+            raise StackError(f"{path} line {number}: {kind} {name} has no {missing.args[0]}") from None
+        except ValueError:
+            raise StackError(f"{path} line {number}: cannot read a number in {line.strip()!r}") from None
+        if thickness <= 0 or (permittivity is not None and permittivity <= 0):
+            raise StackError(f"{path} line {number}: {name} needs a positive thickness and permittivity")
+        stack.append(Layer(kind, name, thickness, permittivity))
+    if not stack:
+        raise StackError(f"{path}: no DIELECTRIC or CONDUCTOR lines")
+    return stack
+
+
+def coefficient(metal: str, stack: list[Layer]) -> Coefficient:
+    """Area and fringe capacitance of one metal to the substrate.
+
+    An ITF conductor sits on top of the dielectric listed after it, so its height is the sum of every
+    dielectric below it in the list. The area term is those dielectrics as plates in series. The fringe
+    term is the Sakurai-Tamaru line over a ground plane, C/eps = 1.15 W/H + 2.80 (T/H)^0.222, without its
+    plate term and halved for one edge, in the series-equivalent permittivity of the same dielectrics.
+    """
+    names = [layer.name for layer in stack]
+    if metal not in names or stack[names.index(metal)].kind != "CONDUCTOR":
+        raise StackError(f"the dielectric stack has no conductor {metal}")
+    position = names.index(metal)
+    below = [layer for layer in stack[position + 1:] if layer.kind == "DIELECTRIC"]
+    if not below:
+        raise StackError(f"the dielectric stack has no dielectric below {metal}")
+
+    height = sum(layer.thickness for layer in below)
+    series = sum(layer.thickness / layer.permittivity for layer in below)
+    permittivity = height / series
+    thickness = stack[position].thickness
+    area = EPS0 / series
+    fringe = EPS0 * permittivity * 1.40 * (thickness / height) ** 0.222
+    return Coefficient(metal, round(height, 6), thickness, permittivity, area, fringe)
+
+
+def coefficients(path: Path | None = None) -> dict[str, Coefficient]:
+    stack = read_stack(path)
+    return {metal: coefficient(metal, stack) for metal in METALS}
+
+
+def magic_coefficients(path: Path | None = None) -> dict[str, tuple[float, float]]:
+    """Magic's defaultareacap and defaultperimeter of every metal, aF/um2 and aF/um."""
+    path = Path(path or magic_tech_path())
+    text = _read(path)
+    found = {}
+    for metal, name in MAGIC_NAMES.items():
+        values = []
+        for rule in ("defaultareacap", "defaultperimeter"):
+            match = re.search(rf"^\s*{rule}\s+{name}\s+\S+\s+(\S+)\s*$", text, re.MULTILINE)
+            if not match:
+                raise StackError(f"{path}: no {rule} for {name} ({metal})")
+            try:
+                values.append(float(match.group(1)))
+            except ValueError:
+                raise StackError(f"{path}: cannot read {match.group(0).strip()!r}") from None
+        found[metal] = (values[0], values[1])
+    return found
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m critra.parasitics",
+                                     description="metal capacitance to substrate, against Magic's extraction rules")
+    parser.add_argument("--itf", type=Path, help="ITF stack (default: the kit's typical one)")
+    parser.add_argument("--magic", type=Path, help="Magic extraction rules (default: the kit's)")
+    args = parser.parse_args(argv)
+    try:
+        ours = coefficients(args.itf)
+        magic = magic_coefficients(args.magic)
+    except (StackError, tech.TechError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'metal':10s} {'H um':>6s} {'T um':>5s} {'er':>5s} {'area':>7s} {'Magic':>7s} {'ratio':>5s} "
+          f"{'fringe':>7s} {'Magic':>7s} {'ratio':>5s}")
+    for metal in METALS:
+        value = ours[metal]
+        area, perimeter = magic[metal]
+        print(f"{metal:10s} {value.height:6.2f} {value.thickness:5.2f} {value.permittivity:5.2f} "
+              f"{value.area:7.3f} {area:7.3f} {value.area / area:5.2f} "
+              f"{value.fringe:7.3f} {perimeter:7.3f} {value.fringe / perimeter:5.2f}")
+    print("area in aF/um2, fringe in aF/um of edge")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

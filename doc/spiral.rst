@@ -1,0 +1,175 @@
+Spiral inductors
+================
+
+The LNA uses symmetric spirals on TopMetal2: two-terminal ones for the gate inductors and centre-tapped ones for the source degeneration and the drain tank. ``critra.spiral.Spiral`` draws both, and the kit's KLayout LVS deck recognises them as its devices ``inductor`` and ``inductor3``. The kit has no simulation model for these devices, so ``models/inductors.lib`` gives one, and the project extracts spiral cells itself because Magic cannot.
+
+The drawing
+-----------
+
+The winding is a set of concentric rings, octagonal or square, one space apart. The path from LA to LB runs once round every ring, changing ring at X crossings on the vertical axis, alternately at the top and the bottom. At each crossing one branch stays on TopMetal2 and the other drops through TopVia2 to a TopMetal1 underpass. Which branch drops alternates from crossing to crossing, so each half gets about the same number of underpasses. The two halves of the winding are mirror images outside the crossings.
+
+LA and LB are the two ends of the innermost ring. Their TopMetal1 leads run under the winding to the lower edge of the IND marker, beside the crossings. The centre tap LC is the midpoint of the path, which lies on the outer ring, and it leaves on TopMetal2. We put every port on the lower edge because the deck takes ``d`` from the side of the winding's outline that faces away from the ports. A port on the top edge as well would leave it no such side, and it reports ``d`` as zero.
+
+``turns`` counts the turns of one half, from LA to the centre tap, in steps of half a turn. A spiral of ``turns`` t has 2t rings, which is what the deck reports as ``nr_r``. With a whole number of turns per half the outer ring is joined at the bottom and the tap goes straight down. With a half turn left over it is joined at the top, so the tap returns to the lower edge round a collar, a band one space outside the outer ring that is open beside the axis at the bottom. The collar is not a closed loop, so no current circulates in it. It widens the outline from which the deck takes ``d`` by one pitch on each side, and the subcircuits subtract that again (``inductor3`` with an odd ``nr_r``).
+
+The marker also carries PWell:block and the kit's fill-block layers, as the kit's own PCell does. A ptap bar below the marker, labelled SUB, ties the substrate. We use a bar rather than a ring because a closed ring round the winding would act as a shorted turn.
+
+Ports and what the deck measures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer at the marker edge
+     - notes
+   * - LA
+     - TopMetal1
+     - end of the innermost ring, left
+   * - LC
+     - TopMetal2
+     - centre tap, ``inductor3`` only, between LA and LB
+   * - LB
+     - TopMetal1
+     - end of the innermost ring, right
+   * - SUB
+     - Metal1
+     - ptap bar below the marker
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck value
+     - how the deck takes it
+     - what ``Spiral.deck_values()`` writes
+   * - ``w``
+     - least width of TopMetal2 in the marker
+     - the track width
+   * - ``s``
+     - least space of TopMetal2 in the marker
+     - the track space
+   * - ``nr_r``
+     - number of separate TopMetal2 pieces
+     - the ring count, 2 x ``turns``
+   * - ``d``
+     - width of the outline side opposite the ports, less 2 nr_r w and 2 (nr_r - 1) s
+     - the inner diameter, plus 2 (w + s) where there is a collar
+
+The deck reports the least width it finds anywhere, so a short piece of track cut near a ring's corner must stay a full track wide across the corner. ``Spiral.check()`` refuses an inner diameter that is too small for the crossing windows, the lead landings or that condition, and names the least outer diameter that works.
+
+Limits of the command line, each refused with the parameter named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - accepted
+     - reason
+   * - ``width``
+     - 2 to 25.5 um, on a 0.01 um grid
+     - TM2.a, and Slt.c at the square corners of the tracks, where the inscribed circle is w / (1 + sin 45)
+   * - ``space``
+     - at least 2 um
+     - TM2.b
+   * - ``metal``
+     - TopMetal2
+     - the kit's inductor recognition covers TopMetal2 over TopMetal1 only
+   * - ``turns``
+     - a positive multiple of 0.5
+     - whole rings
+   * - ``od``
+     - inner diameter above zero and room for the crossings, marker under 399 um across
+     - GFil.i limits the fill-block layers drawn with the marker to 400 um
+
+Three seeded draws (seeds 11, 23 and 37) of 45 spirals each, with the edge cases of the table among them, were drawn with a scratch script. Where a draw was too small for its crossings it was moved to its least outer diameter, and 15 draws whose marker was too large were refused. The 120 cells that were drawn all passed ``signoff run --only drc,lvs``. The draw is a score, not a gate, and the script is not part of this repository.
+
+The model
+---------
+
+``critra.inductance`` holds the closed form, and ``python -m critra.inductance`` writes it into ``models/inductors.lib`` as ngspice ``.param`` expressions, so the two cannot drift apart. A test fails if the library differs from what the code writes.
+
+The whole winding's inductance, LA to LB, comes from the current-sheet expression of "Simple Accurate Expressions for Planar Spiral Inductances" (Mohan, Hershenson, Boyd and Lee) for the drawn shape, with n the ring count. For a centre-tapped spiral we also need one half and the coupling between the halves. Each half carries half the whole current plus or minus half the difference current, and the mirror symmetry cancels the cross terms, so L_half = (L_total + L_diff) / 4 and k = (L_total - L_diff) / (L_total + L_diff). Neighbouring rings belong to opposite halves, so the difference current alternates from ring to ring and its flux stays between the rings, as in a two-wire line. We sum L_diff as parallel strips in closed form. Nothing in it is fitted to the Greenhouse sum below.
+
+Series resistance is the TopMetal2 winding, the TopMetal1 underpasses and leads, and the TopVia2 landings, from the sheet resistances and via resistance of the kit's parasitics data, with the skin effect of "Physical Modeling of Spiral Inductors on Silicon" (Yue and Wong) at 5.8 GHz. The library fixes R at its 5.8 GHz value. The capacitance to the substrate takes the winding as one band over the dielectric stack below TopMetal2, with fringe on its outer and inner edge, half at each end, and the collar's own band at LC. ``inductor3`` also carries the TopMetal2 to TopMetal1 overlap of the underpasses and leads, between LA and LB.
+
+Cross-checks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second method
+     - result
+     - run
+   * - L_total
+     - Greenhouse summation (``critra.greenhouse``): self inductance of every straight segment and the signed mutual inductance of every parallel pair, plus the pairs that meet at 45 and 135 degrees in octagons
+     - worst +11.5 % (square, 2 rings, w 4 um, s 2 um, od 80 um) over 368 spirals of 2 to 10 rings
+     - ``pytest tests/test_greenhouse.py -s``
+   * - L_half
+     - the same sum over one half's segments
+     - worst +10.6 % at the same spiral
+     - ``pytest tests/test_greenhouse.py -s``
+   * - one square loop
+     - Grover's formula for a square loop of rectangular wire
+     - within 0.2 %
+     - ``pytest tests/test_greenhouse.py``
+   * - L and R in ngspice
+     - ``.ac`` on each subcircuit against ``pi_model`` at 1 GHz and 5.8 GHz
+     - within 2 %
+     - ``pytest tests/test_inductors_lib.py``
+   * - pin order
+     - the kit's xschem symbols netlisted by xschem, simulated with our subcircuits
+     - ``inductor`` LA to LB and ``inductor3`` LA to a grounded LC give L_total and L_half within 5 %
+     - ``pytest tests/test_netlist.py``
+
+The command-line example (2.5 turns, w 8 um, s 3 um, od 180 um, with tap), LA to LB with the tap open and the model capacitance off, at 5.8 GHz (``pytest tests/test_inductors_lib.py -k spiral_ct -s``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - L (nH)
+     - R (ohm)
+     - Q
+   * - Python ``pi_model``
+     - 3.788
+     - 10.44
+     - 13.2
+   * - ngspice, ``inductor3``
+     - 3.788
+     - 10.44
+     - 13.2
+
+Two things are known to be missing from this model and are open rows of the pending list. R does not rise with frequency in the library (``critra:review:spiral_r_ladder``), and the capacitance returns to SUB with no substrate resistance (``critra:review:substrate_loss``). The leads' own inductance, about 2 % of the example's, is not counted.
+
+Own extraction
+--------------
+
+Magic cannot extract an inductor, so a cell that holds a spiral is signed off on the project's own extraction (``critra.extract``), which ``critra build`` writes as ``NAME.ext.spice``. Each spiral becomes its kit device with w, s, d and nr_r measured from the GDS the way the kit's deck measures them, and ``cmodel=0``, so the model adds no capacitance of its own. All metal, the winding included, is then written as capacitors from each net to SUB: the area term from the dielectric stack of the kit's parasitics data, and the fringe from the line-over-ground expression of "Simple Formulas for Two- and Three-Dimensional Capacitances" (Sakurai and Tamaru) without its plate term. An edge that faces another shape of the same layer keeps d / (d + H) of its fringe, where d is the distance to the nearest facing edge and H the metal's height, because most of its field ends on the neighbour. The winding's own capacitance is split over its terminals, half to each end of ``inductor`` and a quarter, a half and a quarter to LA, LC and LB of ``inductor3``. The extractor refuses any device it does not know, so it never writes a netlist with something left out.
+
+Per length, the shielded figure was held against a two-dimensional finite-difference solution of the same cross-section (``critra.field2d``) for buses of 1, 2, 5 and 10 TopMetal2 lines of 4, 8 and 15 um at 2, 3 and 5 um spaces, and agrees within 10 % in every case but one (``pytest tests/test_field2d.py``). The one miss is a single 15 um line, which has nothing to shield and comes out 10.1 % low. A 100 um square TopMetal2 plate is held against a hand calculation within 1 % (``pytest tests/test_parasitics.py``).
+
+``signoff`` accepts the own extraction only if it holds at least half of the wiring capacitance Magic finds on the same layout. Magic reads the kit's fill-block layers over the winding in a way that hides most of the TopMetal2 capacitance, so we record Magic's figure with and without them (``tests/cases/magic_wiring.toml``, with the scratch run that made them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - spiral
+     - own extraction (fF)
+     - Magic as drawn (fF)
+     - Magic without fill blocks (fF)
+   * - 2.5 turns, w 8, s 3, od 180, tap
+     - 181.3
+     - 79.6
+     - 216.4
+   * - 2 turns, w 8, s 3, od 200, no tap
+     - 147.4
+     - 60.3
+     - 168.4
+   * - 2 turns, w 8, s 3, od 200, square, tap
+     - 174.1
+     - 72.4
+     - 149.2
+
+The test holds our figure within 25 % of Magic's without the fill blocks. The signed-off cells pass pex with 181.3 fF (``spiral_ct``) and 177.3 fF (``spiral_2t``, od 240 um) in ``signoff run signoff/primitives.toml``.
+
+The schematic and the extracted netlist must carry about the same capacitance, or a circuit tuned on one is off on the other. For ``spiral_ct`` the extraction puts 179.7 fF on the metal inside the marker, and the model's winding and collar together carry 168.3 fF, 6.8 % less (``pytest tests/test_extract.py``). The model's winding band alone (102.7 fF) leaves out the collar and the TopMetal1 underpasses and leads, so the test against it alone is kept as an expected failure. For five rings of w 8 um and s 3 um the model's band is 0.895 of the field solution, which the model does not yet correct.

@@ -1,0 +1,222 @@
+import dataclasses
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from critra import checks, inductance, readback, tech
+from critra.primitive import ParameterError
+from critra.spiral import Spiral
+
+ROOT = Path(__file__).resolve().parent.parent
+EXAMPLE = ["cell", "spiral", "--turns", "2.5", "--width", "8", "--space", "3", "--od", "180", "--metal", "TopMetal2",
+           "--centertap"]
+
+FORMS = {
+    "example": Spiral(turns=2.5, width=8, space=3, od=180, centertap=True),
+    "even_tap": Spiral(turns=2, width=8, space=3, od=180, centertap=True),
+    "one_ring_tap": Spiral(turns=0.5, width=8, space=3, od=100, centertap=True),
+    "square_tap": Spiral(turns=1.5, width=6, space=2, od=150, centertap=True, shape="square"),
+    "gate": Spiral(turns=2, width=8, space=3, od=240, centertap=False),
+    "odd_two_terminal": Spiral(turns=1.5, width=8, space=3, od=200, centertap=False),
+    "least_loop": Spiral(turns=0.5, width=2, space=2, od=12, centertap=False, shape="square"),
+}
+
+
+def drawn(spiral: Spiral, folder: Path) -> db.Cell:
+    gds, _ = spiral.write(folder)
+    return readback.read_gds(gds)
+
+
+def run(arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "critra.cli", *arguments], cwd=cwd, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("name", FORMS)
+def test_every_form_reads_back_as_drawn(tmp_path, name):
+    spiral = FORMS[name]
+    cell = drawn(spiral, tmp_path)
+    checks.check(spiral, cell)
+    measured = readback.spiral(cell, [(box.left, box.bottom, box.right, box.top) for box in spiral.windows()])
+    assert measured["nr_r"] == spiral.rings == int(2 * spiral.turns)
+    assert measured["collar"] == (spiral.centertap and spiral.rings % 2 == 1)
+
+
+def test_half_a_turn_less_fails_read_back(tmp_path):
+    cell = drawn(Spiral(turns=2, width=8, space=3, od=180, centertap=True), tmp_path)
+    with pytest.raises(readback.ReadbackError, match=r"turns: expected 2.5 per half \(5 rings\), measured 2 \(4 rings\)"):
+        checks.check(Spiral(turns=2.5, width=8, space=3, od=180, centertap=True), cell)
+
+
+def test_half_a_turn_more_fails_read_back(tmp_path):
+    cell = drawn(Spiral(turns=3, width=8, space=3, od=240, centertap=False), tmp_path)
+    with pytest.raises(readback.ReadbackError, match="turns: expected 2.5"):
+        checks.check(Spiral(turns=2.5, width=8, space=3, od=240, centertap=False), cell)
+
+
+@pytest.mark.parametrize("field, value, figure", [("width", 8.5, "width"), ("space", 3.5, "space"), ("od", 181.0, "od"),
+                                                  ("shape", "square", "shape"), ("centertap", False, "centertap")])
+def test_other_parameters_fail_read_back(tmp_path, field, value, figure):
+    spiral = FORMS["example"]
+    cell = drawn(spiral, tmp_path)
+    with pytest.raises(readback.ReadbackError, match=figure):
+        checks.check(dataclasses.replace(spiral, **{field: value}), cell)
+
+
+def test_a_shape_on_one_half_breaks_the_symmetry(tmp_path):
+    spiral = FORMS["example"]
+    cell = drawn(spiral, tmp_path)
+    layer = cell.layout().layer(*tech.layer("TopMetal2"))
+    cell.shapes(layer).insert(db.DBox(34, 5, 39, 10))
+    with pytest.raises(readback.ReadbackError, match="symmetry"):
+        checks.check(spiral, cell)
+
+
+def test_missing_and_garbled_gds(tmp_path):
+    with pytest.raises(readback.ReadbackError, match="no such GDS"):
+        readback.read_gds(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(readback.ReadbackError, match="not a readable GDS"):
+        readback.read_gds(garbled)
+
+
+def test_a_cell_without_a_spiral_is_refused(tmp_path):
+    layout = tech.new_layout()
+    cell = layout.create_cell("empty")
+    cell.shapes(layout.layer(*tech.layer("TopMetal2"))).insert(db.DBox(0, 0, 10, 10))
+    with pytest.raises(readback.ReadbackError, match="one IND marker"):
+        readback.spiral(cell)
+
+
+# Limits, each just inside and just outside
+
+def least(spiral: Spiral) -> Spiral:
+    return dataclasses.replace(spiral, od=spiral.least_od())
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"width": 1.99}, "width 1.99 um: below the kit's 2 um"),
+    ({"space": 1.99}, "space 1.99 um: below the kit's 2 um"),
+    ({"width": 25.51}, "width 25.51 um: above 25.5"),
+    ({"metal": "TopMetal1"}, "metal TopMetal1"),
+    ({"metal": "Metal5"}, "metal Metal5"),
+    ({"turns": 2.25}, "turns 2.25"),
+    ({"turns": 0.0}, "turns 0"),
+    ({"shape": "circle"}, "shape circle"),
+    ({"width": 8.005}, "not on the 0.01 um grid"),
+])
+def test_limits_are_refused_with_the_parameter_named(changes, message):
+    with pytest.raises(ParameterError, match=message):
+        dataclasses.replace(FORMS["example"], **changes).check()
+
+
+def test_width_at_its_limit_is_drawn():
+    dataclasses.replace(FORMS["example"], width=25.5, turns=0.5, od=300).check()
+
+
+def test_inner_diameter_at_zero_is_refused():
+    spiral = Spiral(turns=1, width=8, space=3, od=38, centertap=False)
+    assert spiral.din == 0
+    with pytest.raises(ParameterError, match="od 38 um: 2 rings of width 8 um and space 3 um leave an inner diameter of 0 um"):
+        spiral.check()
+
+
+def test_least_od_is_drawn_and_one_step_less_is_refused():
+    spiral = least(FORMS["example"])
+    spiral.check()
+    with pytest.raises(ParameterError, match=f"no room for the crossings.*at least od {spiral.od:g} um"):
+        dataclasses.replace(spiral, od=round(spiral.od - 0.01, 2)).check()
+
+
+def test_the_marker_must_stay_within_the_fill_block_limit():
+    biggest = Spiral(turns=1, width=8, space=3, od=369, centertap=False)
+    biggest.check()
+    assert 2 * biggest.marker_edge == tech.rule("GFil_i") - 1
+    with pytest.raises(ParameterError, match=r"od 369.01 um: .*GFil.i.*at most od 369 um"):
+        dataclasses.replace(biggest, od=369.01).check()
+
+
+def test_parameters_must_be_numbers():
+    with pytest.raises(ParameterError, match="od 'big'"):
+        Spiral(od="big")
+
+
+# Views
+
+def test_subcircuits_carry_the_kit_pin_orders_and_the_deck_values():
+    tapped, plain = FORMS["example"], FORMS["gate"]
+    assert tapped.to_spice().splitlines() == [
+        ".subckt spiral_ct_t2p5_w8_s3_od180 LA LC LB SUB",
+        "XL1 LA LC LB SUB inductor3 w=8u s=3u d=98u nr_r=5 shape=1",
+        ".ends spiral_ct_t2p5_w8_s3_od180"]
+    assert plain.to_spice().splitlines()[1] == "XL1 LA LB SUB inductor w=8u s=3u d=158u nr_r=4 shape=1"
+    assert "m=" not in tapped.to_spice() + plain.to_spice()
+
+
+def test_the_collar_widens_the_deck_d_by_a_pitch_each_side():
+    odd, even = FORMS["example"], FORMS["even_tap"]
+    assert odd.deck_values()["d"] == odd.din + 2 * odd.pitch
+    assert even.deck_values()["d"] == even.din
+    assert inductance.deck_d(odd.geometry(), True) == odd.deck_values()["d"]
+
+
+def test_lead_length_agrees_with_the_model():
+    for spiral in FORMS.values():
+        assert spiral.lead_length == pytest.approx(inductance.lead_length(spiral.geometry(), spiral.centertap))
+
+
+def test_ports_sit_on_the_marker_edge_in_the_deck_order():
+    spiral = FORMS["example"]
+    pins = spiral.pin_boxes()
+    order = sorted(pins, key=lambda port: pins[port].box[0])
+    assert order == ["LA", "LC", "LB"]
+    edge = spiral.marker_edge
+    assert all(terminal.box[1] < -edge < terminal.box[3] for terminal in pins.values())
+
+
+# Command line
+
+def test_example_as_typed_writes_both_views(tmp_path):
+    result = run(EXAMPLE + ["-o", "DIR"], cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    gds = tmp_path / "DIR" / "spiral_ct_t2p5_w8_s3_od180.gds"
+    assert gds.is_file() and gds.with_suffix(".spice").is_file()
+    checks.check(FORMS["example"], readback.read_gds(gds))
+
+
+@pytest.mark.parametrize("change, message", [(["--od", "120"], "od 120 um"), (["--space", "1.5"], "space 1.5 um"),
+                                             (["--metal", "Metal3"], "metal Metal3"), (["--od", "50"], "at or below zero")])
+def test_bad_geometry_writes_nothing_and_exits_non_zero(tmp_path, change, message):
+    arguments = list(EXAMPLE)
+    flag = change[0]
+    if flag in arguments:
+        index = arguments.index(flag)
+        arguments[index + 1] = change[1]
+    else:
+        arguments += change
+    result = run(arguments + ["-o", "DIR"], cwd=tmp_path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not (tmp_path / "DIR").exists()
+
+
+def test_model_reads_the_spiral_back(tmp_path):
+    gds, _ = FORMS["example"].write(tmp_path)
+    result = run(["model", str(gds)], cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = gds.with_suffix(".lib").read_text()
+    model = inductance.pi_model(FORMS["example"].geometry(), 5.8e9, FORMS["example"].lead_length)
+    assert f"L1 LA n1 {model.l_half:.6g}" in text
+    assert f"K1 L1 L2 {model.k:.6g}" in text
+    assert ".subckt spiral_ct_t2p5_w8_s3_od180 LA LC LB SUB" in text
+
+
+def test_model_of_a_missing_or_garbled_gds_fails(tmp_path):
+    assert run(["model", "none.gds"], cwd=tmp_path).returncode == 2
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02" * 64)
+    result = run(["model", str(garbled)], cwd=tmp_path)
+    assert result.returncode == 2 and not (tmp_path / "garbled.lib").exists()

@@ -53,6 +53,22 @@ Every transistor, pair and replica is drawn with its bulk tie, and `--ring` adds
 
 Each of these forms has a cell file in `cells/` that `signoff` judges. Sizes that would break one of the kit's rules across a whole cell are refused with the rule named: a finger too tall for its tie strip to hold within LU.a or LU.b (a p pair on a strip takes at most 16.24 um), a row whose middle lies more than 20 um from its ring, and a drain strap or ring wider than the 30 um that Slt.c allows without slits. `critra cell viastack` and a bare `critra cell guardring --box ...` are refused, because a cell without a device cannot pass the lvs step of `signoff` ("the schematic holds no device").
 
+## Spiral inductors
+
+`critra cell spiral` draws a symmetric spiral on TopMetal2 with TopMetal1 underpasses, octagonal or square, with a centre tap (`--centertap`, the kit device `inductor3`) or without one (the kit device `inductor`). The centre-tapped example is
+
+```
+critra cell spiral --turns 2.5 --width 8 --space 3 --od 180 --metal TopMetal2 --centertap -o DIR
+```
+
+`--turns` counts the turns of one half, from LA to the centre tap, in steps of 0.5, so this spiral has five rings. The kit's LVS deck reports the ring count as `nr_r`. Width, space and the outer diameter (flat to flat) are in um. LA and LB leave the innermost ring on TopMetal1 under the winding, and LC leaves the outer ring on TopMetal2, all three on the lower edge of the IND marker. With an odd ring count the outer ring is joined on the top, so the tap comes back to the lower edge round a collar one space outside the winding. A ptap bar below the marker is the substrate tie (port SUB). The subcircuit is written in the kit's pin order with the values the kit's deck measures, for example `XL1 LA LC LB SUB inductor3 w=8u s=3u d=98u nr_r=5 shape=1`. The collar widens the outline from which the deck takes `d`, so `d` is here the inner diameter of 76 um plus a pitch on each side.
+
+Geometry that cannot be drawn is refused, naming the parameter: a width or space under the kit's 2 um, a width above 25.5 um (Slt.c at the track corners), a metal other than TopMetal2, turns that are not a multiple of 0.5, an inner diameter at or below zero or too small for the crossings (the message gives the least outer diameter), and a marker wider than GatPoly:nofill may be (GFil.i).
+
+`critra model SPIRAL.gds` reads a spiral back from its GDS and writes `SPIRAL.lib` beside it (or in `-o DIR`), its pi model at 5.8 GHz as a subcircuit. `models/inductors.lib` holds the `inductor` and `inductor3` subcircuits that sign-off and the benches include. They take w, s, d and nr_r as the deck measures them and compute L, R and C from the same closed form as `critra.inductance`. Their capacitance is switched on by `cmodel=1` (the default, for schematics) and off by `cmodel=0`, which the own extraction writes, because it counts the metal as wiring.
+
+A cell that holds a spiral cannot be extracted by Magic, so `critra build` also writes `NAME.ext.spice`, the project's own extraction, and `signoff/primitives.toml` names it as the cell's `extracted`.
+
 ## Checking a stored cell
 
 `critra check CELL.gds PARAMS.toml` reads a stored GDS back against a cell file, such as one in `cells/`, and exits with 2 on the first difference, which it prints. This also catches a GDS that was edited after it was written and one whose instance properties were stripped. For example
@@ -65,8 +81,9 @@ critra check build/cells/diffpair.gds cells/diffpair.toml
 
 | folder | contents |
 |---|---|
-| `critra/` | the package: primitives, bulk ties and rings, read-back, own checks, the hand estimates of cn_ratio and W_opt, and the command line |
+| `critra/` | the package: primitives, bulk ties and rings, spirals and their models, read-back, own checks, the own extraction of spiral cells, the hand estimates of cn_ratio and W_opt, and the command line |
 | `cells/` | one parameter file for each signed-off primitive instance |
+| `models/` | `inductors.lib`, the spiral subcircuits for ngspice, written by `python -m critra.inductance` |
 | `design/lna/` | the LNA sizes (`sizes.toml`), the core testbench `core.sp` and the replica study `cn_study.py` |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest modules, one for each primitive |
