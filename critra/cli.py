@@ -10,7 +10,7 @@ from . import sizes
 from .capreplica import CapReplica
 from .core import LnaCore
 from .diffpair import DiffPair
-from .inductance import ItfError
+from .itf import ItfError
 from .mosfet import Mosfet
 from .parasitics import StackError
 from .primitive import ParameterError, within

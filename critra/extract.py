@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import parasitics, tech
+from .itf import ItfError
 
 CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 LABEL_PURPOSES = ("drawing", "pin", "label", "text")
@@ -467,7 +468,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         print(write(args.gds, args.out, args.ports.split(), args.cell))
-    except (ExtractError, parasitics.StackError, tech.TechError) as error:
+    except (ExtractError, ItfError, parasitics.StackError, tech.TechError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

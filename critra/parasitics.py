@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import tech
+from .itf import Stack, itf_path, stack
 
 EPS0 = 8.8541878128  # aF/um
 METALS = tech.METALS
@@ -21,14 +22,6 @@ MAGIC_NAMES = {"Metal1": "allm1", "Metal2": "allm2", "Metal3": "allm3", "Metal4"
 
 class StackError(RuntimeError):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Layer:
-    kind: str  # DIELECTRIC or CONDUCTOR
-    name: str
-    thickness: float  # um
-    permittivity: float | None  # relative, dielectrics only
 
 
 @dataclasses.dataclass(frozen=True)
@@ -64,10 +57,6 @@ class Coefficient:
         return space / (space + self.height)
 
 
-def itf_path() -> Path:
-    return tech.kit_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
-
-
 def magic_tech_path() -> Path:
     return tech.kit_root() / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 
@@ -81,68 +70,23 @@ def _read(path: Path) -> str:
         raise StackError(f"{path}: {error.strerror}") from None
 
 
-_LAYER = re.compile(r"(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}\s*$")
-_FIELD = re.compile(r"(\w+)\s*=\s*(\S+)")
-
-
-def read_stack(path: Path | None = None) -> list[Layer]:
-    """Dielectrics and conductors of an ITF file, top first as the file lists them."""
-    path = Path(path or itf_path())
-    stack = []
-    for number, line in enumerate(_read(path).splitlines(), 1):
-        text = line.split("$", 1)[0].strip()
-        if not text or re.match(r"(TECHNOLOGY|VIA)\b", text):
-            continue
-        match = _LAYER.match(text)
-        if not match:
-            raise StackError(f"{path} line {number}: cannot read {line.strip()!r}")
-        kind, name, body = match.groups()
-        fields = dict(_FIELD.findall(body))
-        if _FIELD.sub("", body).strip():
-            raise StackError(f"{path} line {number}: cannot read {line.strip()!r}")
-        try:
-            thickness = float(fields["THICKNESS"])
-            permittivity = float(fields["ER"]) if kind == "DIELECTRIC" else None
-        except KeyError as missing:
-            raise StackError(f"{path} line {number}: {kind} {name} has no {missing.args[0]}") from None
-        except ValueError:
-            raise StackError(f"{path} line {number}: cannot read a number in {line.strip()!r}") from None
-        if thickness <= 0 or (permittivity is not None and permittivity <= 0):
-            raise StackError(f"{path} line {number}: {name} needs a positive thickness and permittivity")
-        stack.append(Layer(kind, name, thickness, permittivity))
-    if not stack:
-        raise StackError(f"{path}: no DIELECTRIC or CONDUCTOR lines")
-    return stack
-
-
-def coefficient(metal: str, stack: list[Layer]) -> Coefficient:
+def coefficient(metal: str, layers: Stack) -> Coefficient:
     """Area and fringe capacitance of one metal to the substrate.
 
-    An ITF conductor sits on top of the dielectric listed after it, so its height is the sum of every
-    dielectric below it in the list. The area term is those dielectrics as plates in series. The fringe
-    term is the Sakurai-Tamaru line over a ground plane, C/eps = 1.15 W/H + 2.80 (T/H)^0.222, without its
-    plate term and halved for one edge, in the series-equivalent permittivity of the same dielectrics.
+    The area term is every dielectric below the metal as plates in series. The fringe term is the
+    Sakurai-Tamaru line over a ground plane, C/eps = 1.15 W/H + 2.80 (T/H)^0.222, without its plate term
+    and halved for one edge, in the series-equivalent permittivity of the same dielectrics.
     """
-    names = [layer.name for layer in stack]
-    if metal not in names or stack[names.index(metal)].kind != "CONDUCTOR":
-        raise StackError(f"the dielectric stack has no conductor {metal}")
-    position = names.index(metal)
-    below = [layer for layer in stack[position + 1:] if layer.kind == "DIELECTRIC"]
-    if not below:
-        raise StackError(f"the dielectric stack has no dielectric below {metal}")
-
-    height = sum(layer.thickness for layer in below)
-    series = sum(layer.thickness / layer.permittivity for layer in below)
-    permittivity = height / series
-    thickness = stack[position].thickness
-    area = EPS0 / series
-    fringe = EPS0 * permittivity * 1.40 * (thickness / height) ** 0.222
-    return Coefficient(metal, round(height, 6), thickness, permittivity, area, fringe)
+    conductor = layers.conductor(metal)
+    height, permittivity = layers.between(0.0, conductor.bottom)
+    area = EPS0 * permittivity / height
+    fringe = EPS0 * permittivity * 1.40 * (conductor.thickness / height) ** 0.222
+    return Coefficient(metal, round(height, 6), conductor.thickness, permittivity, area, fringe)
 
 
 def coefficients(path: Path | None = None) -> dict[str, Coefficient]:
-    stack = read_stack(path)
-    return {metal: coefficient(metal, stack) for metal in METALS}
+    layers = stack(Path(path) if path is not None else itf_path())
+    return {metal: coefficient(metal, layers) for metal in METALS}
 
 
 def magic_coefficients(path: Path | None = None) -> dict[str, tuple[float, float]]:

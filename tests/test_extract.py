@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from critra import draw, extract, inductance, parasitics, tech
+from critra.itf import ItfError
 from critra.mosfet import Mosfet
 from critra.spiral import Spiral
 
@@ -153,14 +154,14 @@ def test_facing_lines_in_both_orders(tmp_path, sizes):
     assert values["B"] * 1000 == pytest.approx(full["B"] - lost, abs=1)
 
 
-@pytest.mark.parametrize("text, message", [(None, "no such file"), ("DIELECTRIC ox4 {THICKNESS=1.03 ER=four}", "line 1")])
+@pytest.mark.parametrize("text, message", [(None, "no such file"), ("DIELECTRIC ox4 {THICKNESS=1.03 ER=four}", ":1: ")])
 def test_missing_or_garbled_itf(tmp_path, monkeypatch, text, message):
     itf = tmp_path / "stack.itf"
     if text is not None:
         itf.write_text(text + "\n")
     monkeypatch.setattr(parasitics, "itf_path", lambda: itf)
     gds = plates(tmp_path / "line.gds", [("A", 8, 200)])
-    with pytest.raises(parasitics.StackError, match=message):
+    with pytest.raises(ItfError, match=message):
         extract.extract(gds, ["A", "SUB"])
 
 

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from critra import parasitics
+from critra.itf import ItfError
 
 
 def test_top_plate_against_hand_calculation():
@@ -45,7 +46,7 @@ def test_shielding_and_its_halo():
 
 
 def test_missing_itf(tmp_path):
-    with pytest.raises(parasitics.StackError, match="absent.itf: no such file"):
+    with pytest.raises(ItfError, match="absent.itf: no such file"):
         parasitics.coefficients(tmp_path / "absent.itf")
 
 
@@ -53,7 +54,7 @@ def test_missing_layer(tmp_path):
     text = parasitics.itf_path().read_text()
     lines = [line for line in text.splitlines() if not line.startswith("CONDUCTOR TopMetal2")]
     (tmp_path / "stack.itf").write_text("\n".join(lines))
-    with pytest.raises(parasitics.StackError, match="no conductor TopMetal2"):
+    with pytest.raises(ItfError, match="no CONDUCTOR TopMetal2"):
         parasitics.coefficients(tmp_path / "stack.itf")
 
 
@@ -68,7 +69,7 @@ def test_garbled_line(tmp_path, garbled):
     number = next(index for index, line in enumerate(lines) if line.startswith("DIELECTRIC ox4"))
     lines[number] = garbled
     (tmp_path / "stack.itf").write_text("\n".join(lines))
-    with pytest.raises(parasitics.StackError, match=f"line {number + 1}"):
+    with pytest.raises(ItfError, match=f":{number + 1}: "):
         parasitics.coefficients(tmp_path / "stack.itf")
 
 

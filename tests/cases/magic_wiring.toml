@@ -5,9 +5,9 @@
 # renamed CELL_bare. Magic reads those fill-block layers in a way that hides most of the TopMetal2
 # capacitance, and signoff compares our total against magic_fF.
 #
-# Both were measured in a scratch project, /tmp/extract_probe, with signoff 1.6c:
+# Both were measured in a scratch project (a folder outside the repository) with signoff 1.6c:
 #
-#   cd /tmp/extract_probe && PDK=ihp-sg13g2 signoff run signoff/probe.toml --only pex -v
+#   PDK=ihp-sg13g2 signoff run signoff/probe.toml --only pex -v   (from the scratch project's root)
 #
 # signoff/probe.toml:
 #
