@@ -93,11 +93,6 @@ class Spiral(Primitive):
         """Side of the crossing between ring and ring + 1: +1 top, -1 bottom."""
         return 1 if (self.rings - 2 - ring) % 2 == 0 else -1
 
-    @property
-    def tap_side(self) -> int:
-        """The outer ring is joined, and tapped, opposite its crossing."""
-        return 1 if self.rings == 1 else -self.crossing_side(0)
-
     # Crossing geometry, in the frame of one crossing: the outer ring's band at y 0..w, the inner's at P..P+w
 
     @property

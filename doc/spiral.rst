@@ -144,7 +144,7 @@ Two things are known to be missing from this model and are open rows of the pend
 Own extraction
 --------------
 
-Magic cannot extract an inductor, so a cell that holds a spiral is signed off on the project's own extraction (``critra.extract``), which ``critra build`` writes as ``NAME.ext.spice``. Each spiral becomes its kit device with w, s, d and nr_r measured from the GDS the way the kit's deck measures them, and ``cmodel=0``, so the model adds no capacitance of its own. All metal, the winding included, is then written as capacitors from each net to SUB: the area term from the dielectric stack of the kit's parasitics data, and the fringe from the line-over-ground expression of "Simple Formulas for Two- and Three-Dimensional Capacitances" (Sakurai and Tamaru) without its plate term. An edge that faces another shape of the same layer keeps d / (d + H) of its fringe, where d is the distance to the nearest facing edge and H the metal's height, because most of its field ends on the neighbour. The winding's own capacitance is split over its terminals, half to each end of ``inductor`` and a quarter, a half and a quarter to LA, LC and LB of ``inductor3``. The extractor refuses any device it does not know, so it never writes a netlist with something left out.
+Magic cannot extract an inductor, so a cell that holds a spiral is signed off on the project's own extraction (``critra.extract``), which ``critra cell spiral`` and ``critra build`` write as ``NAME.ext.spice``. Each spiral becomes its kit device with w, s, d and nr_r measured from the GDS the way the kit's deck measures them, and ``cmodel=0``, so the model adds no capacitance of its own. All metal, the winding included, is then written as capacitors from each net to SUB: the area term from the dielectric stack of the kit's parasitics data, and the fringe from the line-over-ground expression of "Simple Formulas for Two- and Three-Dimensional Capacitances" (Sakurai and Tamaru) without its plate term. An edge that faces another shape of the same layer keeps d / (d + H) of its fringe, where d is the distance to the nearest facing edge and H the metal's height, because most of its field ends on the neighbour. The winding's own capacitance is split over its terminals, half to each end of ``inductor`` and a quarter, a half and a quarter to LA, LC and LB of ``inductor3``. The extractor refuses any device it does not know, so it never writes a netlist with something left out.
 
 Per length, the shielded figure was held against a two-dimensional finite-difference solution of the same cross-section (``critra.field2d``) for buses of 1, 2, 5 and 10 TopMetal2 lines of 4, 8 and 15 um at 2, 3 and 5 um spaces, and agrees within 10 % in every case but one (``pytest tests/test_field2d.py``). The one miss is a single 15 um line, which has nothing to shield and comes out 10.1 % low. A 100 um square TopMetal2 plate is held against a hand calculation within 1 % (``pytest tests/test_parasitics.py``).
 

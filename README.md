@@ -67,7 +67,7 @@ Geometry that cannot be drawn is refused, naming the parameter: a width or space
 
 `critra model SPIRAL.gds` reads a spiral back from its GDS and writes `SPIRAL.lib` beside it (or in `-o DIR`), its pi model at 5.8 GHz as a subcircuit. `models/inductors.lib` holds the `inductor` and `inductor3` subcircuits that sign-off and the benches include. They take w, s, d and nr_r as the deck measures them and compute L, R and C from the same closed form as `critra.inductance`. Their capacitance is switched on by `cmodel=1` (the default, for schematics) and off by `cmodel=0`, which the own extraction writes, because it counts the metal as wiring.
 
-A cell that holds a spiral cannot be extracted by Magic, so `critra build` also writes `NAME.ext.spice`, the project's own extraction, and `signoff/primitives.toml` names it as the cell's `extracted`.
+A cell that holds a spiral cannot be extracted by Magic, so `critra cell spiral` and `critra build` also write `NAME.ext.spice`, the project's own extraction, and `signoff/primitives.toml` names it as the cell's `extracted`.
 
 ## Checking a stored cell
 
