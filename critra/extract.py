@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import parasitics, tech
+from . import parasitics, readback, tech
 from .itf import ItfError
 
 CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -154,24 +154,11 @@ def winding_shape(winding: db.Region, sides: list[db.Edge]) -> int:
 
 
 def _load(gds_path, cell_name: str | None) -> tuple[db.Layout, db.Cell]:
-    path = Path(gds_path)
-    if not path.is_file():
-        raise ExtractError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ExtractError(f"{path}: cannot read it as a layout ({str(error).split(':')[0]})") from None
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise ExtractError(f"{path}: no cell {cell_name}")
-    else:
-        tops = list(layout.each_top_cell())
-        if len(tops) != 1:
-            names = ", ".join(layout.cell(index).name for index in tops) or "none"
-            raise ExtractError(f"{path}: give the cell to extract, the top cells are {names}")
-        cell = layout.cell(tops[0])
+        cell = readback.read_gds(gds_path, cell_name)
+    except readback.ReadbackError as error:
+        raise ExtractError(str(error)) from None
+    layout = cell.layout()
 
     # flat, so that a net wholly inside a subcell is still one of the top circuit's nets
     cell.flatten(True)

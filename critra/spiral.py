@@ -292,15 +292,16 @@ class Spiral(Primitive):
         need, ends = self.end_gap + self.landing, self.end_gap
         if self.rings > 1:
             need, ends = max(need, self.crossing_half), max(ends, self.stub)
-        return flat >= need - 1e-9 and across >= ends - 1e-9
+        # the leads must cross the marker's lower edge on its flat side
+        edge = self.corner(self.marker_edge, _down(ROOT2 * self.marker_edge) if self.shape == "octagon" else None)
+        leads = self.lead_x + self.width / 2 <= edge - self.width
+        return flat >= need - 1e-9 and across >= ends - 1e-9 and leads
 
     def _check_room(self) -> None:
         if not self._room():
-            raise ParameterError(f"od {self.od:g} um: the inner diameter of {self.din:g} um leaves no room for the crossings "
-                                 f"and lead landings of {self.width:g} um tracks; at least od {self.least_od():g} um for these turns")
-        flat = self.corner(self.marker_edge, _down(ROOT2 * self.marker_edge) if self.shape == "octagon" else None)
-        if self.lead_x + self.width / 2 > flat - self.width:
-            raise ParameterError(f"margin {self.margin:g} um: the leads leave the IND marker off its flat side")
+            raise ParameterError(f"od {self.od:g} um: the inner diameter of {self.din:g} um leaves no room for the crossings, "
+                                 f"lead landings and leads of {self.width:g} um tracks; at least od {self.least_od():g} um "
+                                 "for these turns")
 
     # Drawing
 

@@ -80,7 +80,7 @@ Limits of the command line, each refused with the parameter named:
      - inner diameter above zero and room for the crossings, marker under 399 um across
      - GFil.i limits the fill-block layers drawn with the marker to 400 um
 
-Three seeded draws (seeds 11, 23 and 37) of 45 spirals each, with the edge cases of the table among them, were drawn with a scratch script. Where a draw was too small for its crossings it was moved to its least outer diameter, and 15 draws whose marker was too large were refused. The 120 cells that were drawn all passed ``signoff run --only drc,lvs``. The draw is a score, not a gate, and the script is not part of this repository.
+Three seeded draws (seeds 11, 23 and 37) of 47 spirals each, with the edge cases of the table among them, were drawn with a scratch script. Where a draw was too small for its crossings or leads it was moved to its least outer diameter, and 12 draws whose marker was too large were refused. The 129 cells that were drawn all passed ``signoff run --only drc,lvs``. The draw is a score, not a gate, and the script is not part of this repository.
 
 The model
 ---------

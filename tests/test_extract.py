@@ -214,11 +214,11 @@ def test_label_on_the_winding_names_no_net(tmp_path):
 
 
 def test_missing_and_garbled_gds(tmp_path):
-    with pytest.raises(extract.ExtractError, match="no such file"):
+    with pytest.raises(extract.ExtractError, match="no such GDS file"):
         extract.extract(tmp_path / "absent.gds", ["A"])
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(os.urandom(4096))
-    with pytest.raises(extract.ExtractError, match="cannot read it as a layout"):
+    with pytest.raises(extract.ExtractError, match="not a readable GDS file"):
         extract.extract(garbled, ["A"])
 
 

@@ -220,3 +220,10 @@ def test_model_of_a_missing_or_garbled_gds_fails(tmp_path):
     garbled.write_bytes(b"\x00\x06\x00\x02" * 64)
     result = run(["model", str(garbled)], cwd=tmp_path)
     assert result.returncode == 2 and not (tmp_path / "garbled.lib").exists()
+
+
+def test_leads_off_the_markers_flat_side_ask_for_a_larger_od():
+    spiral = Spiral(turns=0.5, width=25.5, space=2, od=60, centertap=True)
+    with pytest.raises(ParameterError, match=r"od 60 um: .*leads of 25.5 um tracks; at least od"):
+        spiral.check()
+    least(spiral).check()
