@@ -6,8 +6,9 @@ SHELL := /bin/bash
 # ngspice loads the IHP models through $PDK, and the machine's default is another kit
 export PDK := ihp-sg13g2
 
-# scikit-rf and pytest pull these in, pinned so that a new release cannot change a run
-INDIRECT = iniconfig==2.3.1 packaging==26.4 pandas==3.1.2 pluggy==1.7.0 pygments==2.21.0 \
+# scikit-rf, matplotlib and pytest pull these in, pinned so that a new release cannot change a run
+INDIRECT = contourpy==1.3.3 cycler==0.12.1 fonttools==4.69.1 iniconfig==2.3.1 kiwisolver==1.5.1 \
+	packaging==26.4 pandas==3.1.2 pillow==13.0.0 pluggy==1.7.0 pygments==2.21.0 pyparsing==3.3.4 \
 	python-dateutil==4.0.0 typing-extensions==4.16.0 tzdata==2026.6
 
 CONFIGS = signoff/primitives.toml
