@@ -1,0 +1,427 @@
+#!/usr/bin/env python3
+"""Sizing of the LNA: bias, width sweep with the spiral models, and the sizes file.
+
+For each width we read the core's small-signal figures at its bias, start the spirals and the
+match from design equations, then tune the three spirals and the two series capacitors on the
+whole cell in ngspice at tt and slow_hot together. The chosen design is written to
+design/lna/sizes.toml and its spirals to models/spirals.toml."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from critra import lna, rf, spiralmodel, tech  # noqa: E402
+from critra.inductance import Geometry, total_inductance  # noqa: E402
+from critra.lna import Cap, Design  # noqa: E402
+from critra.primitive import ParameterError  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+RUNS = ROOT / "build" / "lna" / "sizing"
+SIZES = ROOT / "design" / "lna" / "sizes.toml"
+FREQUENCY = 5.8e9
+OMEGA = 2 * math.pi * FREQUENCY
+FINGER_W = 2.5  # um
+LENGTH = 0.13  # um
+
+# what the tuning aims at: S11 with room for extraction and mismatch, S22 as the stretch row asks
+S11_AIM = -13.0
+S22_AIM = -10.0
+
+# spiral families: width and space (um) per role
+FAMILY = {"lg": (8.0, 3.0), "ls": (10.0, 3.0), "ld": (8.0, 3.0)}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def corners() -> dict[str, dict]:
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner: dict) -> str:
+    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+    return "\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ])
+
+
+def ngspice(folder: Path, deck: str, name: str) -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / name).write_text(deck)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=600)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on PATH") from None
+    output = done.stdout + done.stderr
+    (folder / (name + ".log")).write_text(output)
+    if done.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        raise SizingError(f"{folder / name}: ngspice failed, see {name}.log")
+    return output
+
+
+def values(output: str) -> dict[str, float]:
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# Spirals
+
+
+def spiral_values(role: str, turns: float, od: float) -> dict:
+    width, space = FAMILY[role]
+    return {"turns": turns, "width": width, "space": space, "od": round(od, 1),
+            "centertap": role != "lg", "shape": "octagon"}
+
+
+def spiral_model(values: dict) -> spiralmodel.Spiral:
+    return spiralmodel.from_cell({"kind": "spiral", "metal": "TopMetal2", **values})
+
+
+def winding(values: dict) -> float:
+    """Current-sheet inductance of the whole winding (H), LA to LB."""
+    rings = int(round(2 * values["turns"]))
+    return total_inductance(Geometry("octagon", rings, values["width"], values["space"], values["od"]))
+
+
+def od_for(role: str, turns: float, target: float) -> float:
+    """The outer diameter at which the winding's current-sheet inductance is target (H)."""
+    low, high = 60.0, 420.0
+    if winding(spiral_values(role, turns, high)) < target:
+        raise SizingError(f"{role}: {turns} turns cannot reach {target * 1e9:.2f} nH below od {high:g} um")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if winding(spiral_values(role, turns, middle)) < target:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def turns_for(role: str, target: float) -> float:
+    """The fewest turns that reach target within an od of 260 um, for Q and area."""
+    for turns in (1.0, 1.5, 2.0, 2.5, 3.0):
+        rings = int(2 * turns)
+        if role == "lg" and rings % 2:
+            continue
+        if winding(spiral_values(role, turns, 260.0)) >= target:
+            return turns
+    return 3.0
+
+
+# Benches of the sizing
+
+
+def library(design: Design) -> str:
+    return spiralmodel.library([spiral_model(getattr(design, role)) for role in ("lg", "ls", "ld")])
+
+
+def bias_lines(current: float) -> str:
+    """An ideal reference current into the mirror device, for the sizing only."""
+    return f"Iref VDD xdut.vbias dc {current:.6g}"
+
+
+def includes(extra: list[Path]) -> str:
+    return "\n".join(f".include {path}" for path in extra if path.exists())
+
+
+def sp_deck(corner: dict, bias: str, extra: list[Path], points: int = 9) -> str:
+    names = " ".join(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
+    return f"""lna sizing, four-port S-parameters
+{header(corner)}
+.include inductors.lib
+.include lna.spice
+{includes(extra)}
+Xdut inp inn outp outn VDD 0 lna
+Vdd VDD 0 dc {{vdd}}
+{bias}
+V1 inp 0 dc 0 ac 1 portnum 1 z0 50
+V2 inn 0 dc 0 ac 1 portnum 2 z0 50
+V3 outp 0 dc 0 ac 1 portnum 3 z0 50
+V4 outn 0 dc 0 ac 1 portnum 4 z0 50
+.control
+set num_threads=1
+op
+let supply = -i(vdd)
+let side = -i(v3)
+print supply
+sp lin {points} 5.6e9 6.0e9
+wrdata sp.data {names}
+.endc
+.end
+"""
+
+
+def noise_deck(corner: dict, bias: str, extra: list[Path], noisy_source: bool) -> str:
+    """Differential 100 ohm source at 290 K, noiseless 50 ohm loads; run with and without source noise."""
+    source = "" if noisy_source else " noisy=0"
+    return f"""lna sizing, noise
+{header(corner)}
+.include inductors.lib
+.include lna.spice
+{includes(extra)}
+Xdut inp inn outp outn VDD 0 lna
+Vdd VDD 0 dc {{vdd}}
+{bias}
+Vs drive 0 dc 0 ac 1
+Ep sp 0 drive 0 0.5
+En sn 0 drive 0 -0.5
+Rp sp inp 50 temp=16.85{source}
+Rn sn inn 50 temp=16.85{source}
+Rlp outp 0 50 noisy=0
+Rln outn 0 50 noisy=0
+.control
+set num_threads=1
+noise v(outp,outn) Vs lin 5 5.6e9 6.0e9
+setplot noise1
+let total = onoise_spectrum
+wrdata noise.data total
+.endc
+.end
+"""
+
+
+@dataclasses.dataclass
+class Result:
+    corner: str
+    s11: float
+    s21: float
+    s12: float
+    s22: float
+    supply: float
+    nf: float | None = None
+
+
+def simulate(design: Design, corner: dict, bias: str, folder: Path, extra: list[Path], noise: bool = False) -> Result:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "inductors.lib").write_text(library(design))
+    (folder / "lna.spice").write_text(lna.netlist(design))
+    output = ngspice(folder, sp_deck(corner, bias, extra), "sp.sp")
+    supply = values(output).get("supply")
+    if supply is None:
+        raise SizingError(f"{folder}: no supply current printed")
+    try:
+        figures = rf.figures(rf.read_wrdata(folder / "sp.data"))
+    except rf.RfError as error:
+        raise SizingError(str(error)) from None
+    result = Result(corner["name"], figures["s11_max_db"], figures["sdd21_db"], figures["s12_max_db"],
+                    figures["s22_max_db"], supply)
+    if noise:
+        spectra = []
+        for noisy in (True, False):
+            ngspice(folder, noise_deck(corner, bias, extra, noisy), "noise.sp")
+            data = np.loadtxt(folder / "noise.data", ndmin=2)
+            spectra.append(data[:, 1])
+        total, own = spectra
+        result.nf = float(np.max(10 * np.log10(total / (total - own))))
+    return result
+
+
+# Core small-signal figures
+
+
+def core_figures(fingers: int, replica: int, corner: dict, current: float, folder: Path) -> dict[str, float]:
+    """One side's gate and drain capacitance, Cgd and gm at the bias, from a .op and a 5.8 GHz .ac of the
+    pair with its replicas, drains held at VDD less the taps' drop."""
+    w, l = FINGER_W, LENGTH
+    lines = lna.fingers("M1a", fingers, "da", "ga", "0", w, l) + lna.fingers("M1b", fingers, "db", "gb", "0", w, l)
+    lines += lna.fingers("CNa", replica, "db", "ga", "db", w, l) + lna.fingers("CNb", replica, "da", "gb", "da", w, l)
+    body = "\n".join(line.replace(" VSS ", " 0 ") for line in lines)
+    deck = f"""core small-signal
+{header(corner)}
+{body}
+Vg bias 0 dc 0.6
+Lga bias ga 1
+Lgb bias gb 1
+Cga ga tga 1
+Cgb gb tgb 1
+Vga tga 0 dc 0 ac 0
+Vgb tgb 0 dc 0 ac 0
+Ld1 dsup da 1
+Ld2 dsup db 1
+Cda da tda 1
+Cdb db tdb 1
+Vda tda 0 dc 0 ac 0
+Vdb tdb 0 dc 0 ac 0
+Vdd dsup 0 dc {{vdd - 0.09}}
+.control
+set num_threads=1
+let target = {current:.6g}
+let low = 0.3
+let high = 1.0
+repeat 30
+  let middle = (low + high) / 2
+  alter vg dc = middle
+  op
+  if -i(vdd) / 2 < target
+    let low = middle
+  else
+    let high = middle
+  end
+end
+alter vg dc = high
+op
+print -i(vdd)
+alter vga ac = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cgg = imag(-i(vga)) / {OMEGA:.9g}
+let cgd = -imag(-i(vda)) / {OMEGA:.9g}
+let gm = real(-i(vda))
+print cgg cgd gm
+alter vga ac = 0
+alter vda ac = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cdd = imag(-i(vda)) / {OMEGA:.9g}
+print cdd
+.endc
+.end
+"""
+    found = values(ngspice(folder, deck, "core.sp"))
+    missing = {"cgg", "cgd", "gm", "cdd"} - found.keys()
+    if missing:
+        raise SizingError(f"{folder}: the core run printed no {', '.join(sorted(missing))}")
+    return found
+
+
+# Design equations
+
+
+def start(fingers: int, small: dict[str, float], wiring: float) -> dict[str, float]:
+    """First values of the spirals and capacitors from the core's small-signal figures."""
+    cgate = small["cgg"] + wiring + 60e-15  # the gate spiral's own capacitance, about 60 fF at its gate end
+    omega_t = small["gm"] / small["cgg"]
+    ls_side = 50.0 / omega_t * ((small["cgg"] + 60e-15) / small["cgg"]) ** 2
+    lg = 1 / (OMEGA ** 2 * cgate) - ls_side
+    cdrain = small["cdd"] + 80e-15  # the drain spiral's half
+    rload = 50.0 * 4  # step the 50 ohm load up four times at the drain
+    q = math.sqrt(rload / 50.0 - 1)
+    cout = 1 / (OMEGA * 50.0 * q)
+    cseries = cout / (1 + 1 / q ** 2)  # the load's shunt view
+    ld_side = 1 / (OMEGA ** 2 * (cdrain + cseries))
+    return {"lg": max(lg, 1e-9), "ls": 2 * ls_side, "ld": 2 * ld_side, "cin": 2e-12, "cout": cout}
+
+
+# Tuning
+
+
+def make_design(fingers: int, vector, turns: dict[str, float], base: dict) -> Design:
+    od_g, od_s, od_d, cin_pf, cout_ff = vector
+    return Design(finger_w=FINGER_W, l=LENGTH, fingers=fingers, replica_fingers=fingers // 2,
+                  lg=spiral_values("lg", turns["lg"], od_g), ls=spiral_values("ls", turns["ls"], od_s),
+                  ld=spiral_values("ld", turns["ld"], od_d), cin=lna.cmim_for(cin_pf * 1e-12),
+                  cout=lna.cmim_for(cout_ff * 1e-15), cd=None, **base)
+
+
+def fixed_parts(fingers: int) -> dict:
+    """Damping, bypass and bias parts that the tuning leaves alone: first values from the plan."""
+    mirror = 2
+    ratio = fingers / mirror
+    return {"rcs": lna.rppd_for(20.0, 10.0), "rcd": lna.rppd_for(30.0, 10.0), "rfeed": lna.rppd_for(5000.0, 1.0),
+            "cbyp": lna.cmim_for(28e-12), "rbyp": lna.rppd_for(5.0, 60.0), "mirror_fingers": mirror,
+            "rmirror": lna.rppd_for(2 * ratio * 20.0, 2.0)}
+
+
+def cost(results: list[Result]) -> float:
+    gain = min(result.s21 for result in results)
+    s11 = max(result.s11 for result in results)
+    s22 = max(result.s22 for result in results)
+    return -gain + 2.0 * max(0.0, s11 - S11_AIM) + 0.5 * max(0.0, s22 - S22_AIM)
+
+
+def tune(width: float, currents: dict[str, float], folder: Path, extra: list[Path], budget: int = 120,
+         log=print) -> tuple[Design, list[Result], dict]:
+    fingers = 2 * round(width / FINGER_W / 2)
+    table = corners()
+    chosen = [table["tt"], table["slow_hot"]]
+    small = core_figures(fingers, fingers // 2, table["tt"], currents["tt"], folder / "core")
+    wiring = 11e-15 * fingers * FINGER_W / 50.0
+    first = start(fingers, small, wiring)
+    turns = {role: turns_for(role, first[role]) for role in ("lg", "ls", "ld")}
+    vector0 = [od_for("lg", turns["lg"], first["lg"]), od_for("ls", turns["ls"], first["ls"]),
+               od_for("ld", turns["ld"], first["ld"]), first["cin"] * 1e12, first["cout"] * 1e15]
+    base = fixed_parts(fingers)
+    cache: dict[tuple, tuple[float, list[Result]]] = {}
+    counter = [0]
+
+    def evaluate(vector):
+        key = tuple(round(value, 2) for value in vector)
+        if key in cache:
+            return cache[key][0]
+        try:
+            design = make_design(fingers, vector, turns, base)
+            for role in ("lg", "ls", "ld"):
+                design.spiral(role).check()
+            results = [simulate(design, corner, bias_lines(currents[corner["name"]] / (fingers / 2)),
+                                folder / f"e{counter[0] % 2}" / corner["name"], extra) for corner in chosen]
+        except (ParameterError, SizingError) as error:
+            log(f"  {width:g} um: {error}")
+            cache[key] = (1e3, [])
+            return 1e3
+        counter[0] += 1
+        value = cost(results)
+        cache[key] = (value, results)
+        return value
+
+    steps = np.array([10.0, 10.0, 10.0, 0.5, 30.0])
+    simplex = [vector0] + [list(np.array(vector0) + np.eye(5)[index] * steps) for index in range(5)]
+    found = optimize.minimize(evaluate, vector0, method="Nelder-Mead",
+                              options={"initial_simplex": simplex, "maxfev": budget, "xatol": 0.5, "fatol": 0.02})
+    best = min(cache.values(), key=lambda item: item[0])
+    design = make_design(fingers, found.x, turns, base)
+    log(f"  {width:g} um: {counter[0]} runs, cost {best[0]:.2f}")
+    return design, best[1], {"small": small, "turns": turns, "start": first}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--widths", type=float, nargs="+", default=[40, 50, 60, 70, 90, 120])
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--budget", type=int, default=120, help="ngspice evaluations per width")
+    parser.add_argument("--current", type=float, default=1.45e-3, help="current per side (A) at every corner")
+    args = parser.parse_args(argv)
+    currents = {name: args.current for name in corners()}
+    extra: list[Path] = []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=3) as pool:
+        jobs = {width: pool.submit(tune, width, currents, args.runs / f"w{width:g}", extra, args.budget)
+                for width in args.widths}
+        for width, job in jobs.items():
+            design, results, notes = job.result()
+            small = notes["small"]
+            print(f"{width:g} um ({design.fingers} x {FINGER_W:g} um): cgg {small['cgg'] * 1e15:.1f} fF, "
+                  f"cgd {small['cgd'] * 1e15:.2f} fF, gm {small['gm'] * 1e3:.1f} mS, cdd {small['cdd'] * 1e15:.1f} fF")
+            print(f"  lg {design.lg}  ls {design.ls}  ld {design.ld}  cin {design.cin}  cout {design.cout}")
+            for result in results:
+                print(f"  {result.corner}: S21 {result.s21:.2f} dB, S11 {result.s11:.2f} dB, S12 {result.s12:.1f} dB, "
+                      f"S22 {result.s22:.2f} dB, supply {result.supply * 1e3:.2f} mA")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
