@@ -190,3 +190,33 @@ def load(path: str | Path | None = None) -> Design:
         raise ParameterError(f"sizes file {path or sizes_file.DEFAULT}: no {error.args[0]} entry") from None
     except (TypeError, ValueError) as error:
         raise ParameterError(f"sizes file {path or sizes_file.DEFAULT}: {error}") from None
+
+
+def _table(values: dict) -> str:
+    def text(value) -> str:
+        if isinstance(value, bool):
+            return "true" if value else "false"
+        if isinstance(value, str):
+            return f'"{value}"'
+        return f"{value:g}" if isinstance(value, float) else str(value)
+
+    return "\n".join(f"{key} = {text(value)}" for key, value in values.items())
+
+
+def dump(design: Design, comment: str) -> str:
+    """The sizes file for a design, as load() reads it; comment heads the file, one line per item."""
+    parts = ["".join(f"# {line}\n" for line in comment.splitlines()).rstrip("\n"),
+             "[M1]\n" + _table({"device": "sg13_lv_nmos", "w": design.finger_w, "l": design.l, "nf": design.fingers}),
+             "[CN]\n" + _table({"fingers": design.replica_fingers}),
+             "[core]\n" + _table({"pattern": "ABBA", "dummies": 2}),
+             "[lna]\n" + _table({"mirror_fingers": design.mirror_fingers})]
+    for key in ("lg", "ls", "ld"):
+        parts.append(f"[lna.{key}]\n" + _table(getattr(design, key)))
+    for key in ("cin", "cout", "cd", "cbyp"):
+        cap = getattr(design, key)
+        if cap is not None:
+            parts.append(f"[lna.{key}]\n" + _table({"w": cap.w, "l": cap.l, "count": cap.count}))
+    for key in ("rcs", "rcd", "rfeed", "rbyp", "rmirror"):
+        res = getattr(design, key)
+        parts.append(f"[lna.{key}]\n" + _table({"w": res.w, "l": res.l, "b": res.b}))
+    return "\n\n".join(parts) + "\n"

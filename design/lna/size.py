@@ -6,11 +6,17 @@ match from design equations, then tune the three spirals and the two series capa
 whole cell in ngspice at tt and slow_hot together. The chosen design is written to
 design/lna/sizes.toml and its spirals to models/spirals.toml."""
 
+import os
+
+# one thread for numpy's solvers in every worker, as for ngspice
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_name] = "1"
+
 import argparse
 import concurrent.futures
+import functools
 import dataclasses
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -105,6 +111,11 @@ def spiral_model(values: dict) -> spiralmodel.Spiral:
     return spiralmodel.from_cell({"kind": "spiral", "metal": "TopMetal2", **values})
 
 
+@functools.lru_cache(maxsize=256)
+def _entry(items: tuple) -> spiralmodel.Spiral:
+    return spiral_model(dict(items))
+
+
 def winding(values: dict) -> float:
     """Current-sheet inductance of the whole winding (H), LA to LB."""
     rings = int(round(2 * values["turns"]))
@@ -140,7 +151,7 @@ def turns_for(role: str, target: float) -> float:
 
 
 def library(design: Design) -> str:
-    return spiralmodel.library([spiral_model(getattr(design, role)) for role in ("lg", "ls", "ld")])
+    return spiralmodel.library([_entry(tuple(sorted(getattr(design, role).items()))) for role in ("lg", "ls", "ld")])
 
 
 def bias_lines(current: float) -> str:
@@ -219,10 +230,21 @@ class Result:
     nf: float | None = None
 
 
-def simulate(design: Design, corner: dict, bias: str, folder: Path, extra: list[Path], noise: bool = False) -> Result:
+def simulate_all(design: Design, chosen: list[dict], bias, folder: Path, extra: list[Path],
+                 noise: bool = False) -> list[Result]:
+    """Every corner at once, one ngspice each; bias(corner) gives the bench's bias lines."""
+    text, cell = library(design), lna.netlist(design)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+        jobs = [pool.submit(simulate, cell, text, corner, bias(corner), folder / corner["name"], extra, noise)
+                for corner in chosen]
+        return [job.result() for job in jobs]
+
+
+def simulate(cell: str, text: str, corner: dict, bias: str, folder: Path, extra: list[Path],
+             noise: bool = False) -> Result:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "inductors.lib").write_text(library(design))
-    (folder / "lna.spice").write_text(lna.netlist(design))
+    (folder / "inductors.lib").write_text(text)
+    (folder / "lna.spice").write_text(cell)
     output = ngspice(folder, sp_deck(corner, bias, extra), "sp.sp")
     supply = values(output).get("supply")
     if supply is None:
@@ -378,8 +400,8 @@ def tune(width: float, currents: dict[str, float], folder: Path, extra: list[Pat
             design = make_design(fingers, vector, turns, base)
             for role in ("lg", "ls", "ld"):
                 design.spiral(role).check()
-            results = [simulate(design, corner, bias_lines(currents[corner["name"]] / (fingers / 2)),
-                                folder / f"e{counter[0] % 2}" / corner["name"], extra) for corner in chosen]
+            results = simulate_all(design, chosen, lambda corner: bias_lines(currents[corner["name"]] / (fingers / 2)),
+                                   folder / "tune", extra)
         except (ParameterError, SizingError) as error:
             log(f"  {width:g} um: {error}")
             cache[key] = (1e3, [])
