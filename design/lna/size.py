@@ -191,7 +191,7 @@ wrdata sp.data {names}
 
 
 def noise_deck(corner: dict, bias: str, extra: list[Path], noisy_source: bool) -> str:
-    """Differential 100 ohm source at 290 K, noiseless 50 ohm loads; run with and without source noise."""
+    """Differential 100 ohm source, noiseless 50 ohm loads; run with and without the source's noise."""
     source = "" if noisy_source else " noisy=0"
     return f"""lna sizing, noise
 {header(corner)}
@@ -204,8 +204,8 @@ Vdd VDD 0 dc {{vdd}}
 Vs drive 0 dc 0 ac 1
 Ep sp 0 drive 0 0.5
 En sn 0 drive 0 -0.5
-Rp sp inp 50 temp=16.85{source}
-Rn sn inn 50 temp=16.85{source}
+Rp sp inp 50{source}
+Rn sn inn 50{source}
 Rlp outp 0 50 noisy=0
 Rln outn 0 50 noisy=0
 .control
@@ -260,9 +260,12 @@ def simulate(cell: str, text: str, corner: dict, bias: str, folder: Path, extra:
         for noisy in (True, False):
             ngspice(folder, noise_deck(corner, bias, extra, noisy), "noise.sp")
             data = np.loadtxt(folder / "noise.data", ndmin=2)
-            spectra.append(data[:, 1])
+            spectra.append(data[:, 1] ** 2)
         total, own = spectra
-        result.nf = float(np.max(10 * np.log10(total / (total - own))))
+
+        # The source ran at the corner's temperature, and the IEEE figure takes it at 290 K.
+        source = (total - own) * 290.0 / (corner["temp"] + 273.15)
+        result.nf = float(np.max(10 * np.log10(1 + own / source)))
     return result
 
 
