@@ -84,10 +84,14 @@ class Primitive:
         cell.owner = target
         return cell
 
-    def place(self, top: db.Cell, origin: tuple[float, float] = (0.0, 0.0), mirror: bool = False) -> Placement:
-        """Insert this primitive under top; mirror flips it about its own y axis."""
+    def place(self, top: db.Cell, origin: tuple[float, float] = (0.0, 0.0), mirror: bool = False,
+              rotation: float = 0.0) -> Placement:
+        """Insert this primitive under top; mirror flips it about its own y axis, and rotation then turns it
+        counter-clockwise by a multiple of 90 degrees."""
+        if rotation % 90:
+            raise ParameterError(f"rotation {rotation:g}: a multiple of 90 degrees, to keep the shapes on the grid")
         cell = self.layout(top.layout())
-        trans = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, origin[0], origin[1])
+        trans = db.DCplxTrans(1.0, rotation + (180.0 if mirror else 0.0), mirror, origin[0], origin[1])
         instance = top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return Placement(self, instance, trans)
 

@@ -99,7 +99,7 @@ The cases below are estimates made on the plan in the same review. Cases 2, 4 an
    * - 2
      - Mutual inductance is modelled only inside a centre-tapped spiral or a transformer. With gate spirals 241 um across and centres about 270 um apart, a dipole estimate gives about 50 pH between Lg (4.5 turns) and a 3 nH, 3-turn Ld. The mirrored layout turns this into differential feedback, which can move \|S11\| by about 0.07 and add an S12 term near -36 dB.
      - The mutual inductance of every pair of placed spirals is computed from the GDS, non-parallel segments included, and the couplings go into the netlist that the LNA benches simulate.
-     - the mutual inductance of every pair is built: ``critra.coupling`` sums it filament by filament over the sections of each spiral in a GDS, and ``critra model`` writes the K lines for the benches (``tests/test_coupling.py``, "Spiral model from DC to 20 GHz"). Two ``spiral_2t`` 270 um apart couple by -147 pH (``pytest tests/test_coupling.py -s``). The LNA's floorplan and benches do not use it yet (``critra:review:spiral_coupling``)
+     - the mutual inductance of every pair is built: ``critra.coupling`` sums it filament by filament over the sections of each spiral in a GDS, and ``critra model`` writes the K lines for the benches (``tests/test_coupling.py``, "Spiral model from DC to 20 GHz"). Two ``spiral_2t`` 270 um apart couple by -147 pH (``pytest tests/test_coupling.py -s``). The floorplan of the LNA's spirals and its include are built ("LNA spiral floorplan"), but no bench includes the couplings yet (``critra:review:spiral_coupling``)
    * - 3
      - The Ld tap reaches VDD through Rcd, and the benches use an ideal supply. Rcd of 30 ohm gives about 17 mS of common-mode damping at the drain. A 1 nH supply lead, 73 ohm at 5.8 GHz in the common-mode half circuit, brings that to about 6.7 mS, and the common-mode K of 1.08 could fall to about 0.5.
      - A damped on-chip bypass from VDD to VSS is placed beside Rcd, and the wide bench runs with a stated supply-lead inductance as well as with an ideal supply.
@@ -141,7 +141,7 @@ After the first landing a second review read the changed plan and these cases, w
      - Coupling and distances to the ring would come from the layout, after sizing and stability are closed. The kit's LVS netlist reader rejects K lines.
      - medium
      - A floorplan of the four spirals and the ring comes with the schematic, and the couplings and ring distances computed from it go into a bench-only include.
-     - the coupling is built (``tests/test_coupling.py``); the floorplan and the include are not (``critra:review:spiral_coupling``)
+     - the coupling, the floorplan with its ring distances and the include are built (``tests/test_coupling.py``, ``tests/test_floorplan.py``, "LNA spiral floorplan"), but the sizing has not written the LNA's floorplan and no bench includes it yet (``critra:review:spiral_coupling``)
    * - 15
      - One pi section cannot model a gate spiral to 20 GHz. A 4.5 nH gate spiral resonates at 6.8 to 7.5 GHz, and its winding is 0.38 of a wavelength at 20 GHz.
      - medium

@@ -225,7 +225,7 @@ The couplings are written as K lines between the section inductors of the placed
    * - two 1-turn spirals 160 um apart in ngspice, coupled by the 16 K lines
      - Im Z12 / omega -3.623 pH against -3.622 pH from the sum
 
-Two coplanar loops wound the same way couple negatively, because each sits in the return flux of the other. The mirrored pair of the LNA couples positively with the same magnitude. The LNA's floorplan, and so its couplings, does not exist yet. Until its benches include them, the review case of coupled spirals stays open in ``signoff/pending``.
+Two coplanar loops wound the same way couple negatively, because each sits in the return flux of the other. The mirrored pair of the LNA couples positively with the same magnitude. The LNA's spirals are placed and coupled by ``critra.floorplan`` ("LNA spiral floorplan"). Until the LNA's benches include those couplings, the review case of coupled spirals stays open in ``signoff/pending``.
 
 Checks
 ------

@@ -85,6 +85,8 @@ The tap is left open in both. Driven across, the capacitance to the substrate at
 
 `critra model SPIRAL.gds` reads every spiral in a GDS back and writes `SPIRAL.lib` beside it (or in `-o DIR`), the sectioned model of each as a subcircuit, and prints its first self-resonance, L and Q for both drives at `--frequency` (5.8 GHz unless given, and refused unless finite and above zero). When the GDS holds more than one spiral it also writes the coupling between every pair as K lines in `SPIRAL.couplings.spice`, for the benches only, because the kit's LVS netlist reader rejects K lines.
 
+The LNA's four spirals are placed by `critra.floorplan`, mirror-symmetric about the LNA's axis with the gate spirals left and right of the core, Ls below it and Ld above it, inside one ptap ring. `floorplan.build(cells, folder, floorplan_path, include_path)` takes the four spirals' cell parameters, prints each pair's coupling, and writes the floorplan (`design/lna/floorplan.toml` once the sizing runs it) and an include of K lines that reach the spirals inside the benches' LNA instance `xdut`. The include is for benches only, for the same reason as above. `build` refuses a floorplan in which a gate spiral couples to Ls by more than k 0.01, and then writes nothing ("LNA spiral floorplan" in `doc/`).
+
 A cell that holds a spiral cannot be extracted by Magic, so `critra cell spiral` and `critra build` also write `NAME.ext.spice`, the project's own extraction, and `signoff/primitives.toml` names it as the cell's `extracted`.
 
 ## Checking a stored cell
