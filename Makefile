@@ -11,7 +11,7 @@ INDIRECT = contourpy==1.3.3 cycler==0.12.1 fonttools==4.69.1 iniconfig==2.3.1 ki
 	packaging==26.4 pandas==3.1.2 pillow==13.0.0 pluggy==1.7.0 pygments==2.21.0 pyparsing==3.3.4 \
 	python-dateutil==4.0.0 typing-extensions==4.16.0 tzdata==2026.6
 
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/lna.toml
 
 VENV = build/venv
 INSTALLED = $(VENV)/.installed
@@ -22,7 +22,7 @@ CRITRA = $(VENV)/bin/critra
 # commands call python3 and must get the interpreter that holds scikit-rf.
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: install cells test clean
+.PHONY: install cells lna-views lna lna-signoff test clean
 
 install: $(INSTALLED)
 
@@ -48,16 +48,35 @@ $(INSTALLED): pyproject.toml Makefile
 cells: $(INSTALLED)
 	$(CRITRA) build cells/*.toml -o build/cells
 
-# signoff exits 0 on OPEN and PARTIAL, so only its last line tells a pass
+# the LNA's schematic netlist and the extracted core's wiring, which only its benches include
+lna-views: cells
+	$(VENV_PATH) $(PYTHON) design/lna/schematic.py --netlist build/lna
+	$(VENV_PATH) $(PYTHON) design/lna/wiring.py
+
+# the LNA's figures at tt on the schematic, with its Touchstone file and plot in build/lna
+lna: lna-views
+	$(VENV_PATH) signoff sim signoff/lna.toml op --corner tt --schematic
+	$(VENV_PATH) signoff sim signoff/lna.toml sp --corner tt --schematic
+	$(VENV_PATH) $(PYTHON) -m critra.rf plot --data build/signoff/lna.sim.sp/spec/sp/tt/sp.data -o build/lna
+
+lna-signoff: lna-views
+	$(VENV_PATH) signoff run signoff/lna.toml
+
+# Only SIGNOFF PASS signs a configuration off. The LNA has no layout yet, so its verdict can be no better
+# than OPEN, and there only FAIL and ERROR stop the run; signoff exits 0 on OPEN and PARTIAL.
 test: $(INSTALLED)
 	$(VENV_PATH) $(PYTHON) -m pytest
-	$(MAKE) cells
+	$(MAKE) lna-views
 	for config in $(CONFIGS); do \
 		name=$$(basename "$$config" .toml); \
 		log=build/$$name.signoff.log; \
 		$(VENV_PATH) signoff run "$$config" | tee "$$log"; \
 		verdict=$$(tail -n 1 "$$log"); \
-		if [[ "$$verdict" != "SIGNOFF PASS" && "$$verdict" != "SIGNOFF PASS "* ]]; then echo "$$name not signed off: $$verdict" >&2; exit 1; fi; \
+		case "$$name:$$verdict" in \
+			*:"SIGNOFF PASS"|*:"SIGNOFF PASS "*) ;; \
+			lna:"SIGNOFF OPEN"|lna:"SIGNOFF OPEN "*) ;; \
+			*) echo "$$name not signed off: $$verdict" >&2; exit 1 ;; \
+		esac; \
 	done
 
 # the venv under build/ is kept

@@ -380,20 +380,25 @@ def cost(results: list[Result]) -> float:
     return -gain + 2.0 * max(0.0, s11 - S11_AIM) + 0.5 * max(0.0, s22 - S22_AIM)
 
 
-def tune(width: float, currents: dict[str, float], folder: Path, extra: list[Path], budget: int = 120,
-         log=print) -> tuple[Design, list[Result], dict]:
-    fingers = 2 * round(width / FINGER_W / 2)
+def tune(fingers: int, bias, base: dict, folder: Path, extra: list[Path], budget: int,
+         start_from: tuple[list[float], dict] | None = None, log=print) -> dict:
+    """Tune the spirals and series capacitors of one width at tt and slow_hot; the best design and its runs.
+
+    bias(corner) gives the bench's bias lines (empty when the cell carries its own reference)."""
     table = corners()
     chosen = [table["tt"], table["slow_hot"]]
-    small = core_figures(fingers, fingers // 2, table["tt"], currents["tt"], folder / "core")
-    wiring = 11e-15 * fingers * FINGER_W / 50.0
-    first = start(fingers, small, wiring)
-    turns = {role: turns_for(role, first[role]) for role in ("lg", "ls", "ld")}
-    vector0 = [od_for("lg", turns["lg"], first["lg"]), od_for("ls", turns["ls"], first["ls"]),
-               od_for("ld", turns["ld"], first["ld"]), first["cin"] * 1e12, first["cout"] * 1e15]
-    base = fixed_parts(fingers)
-    cache: dict[tuple, tuple[float, list[Result]]] = {}
-    counter = [0]
+    notes = {}
+    if start_from is None:
+        small = core_figures(fingers, fingers // 2, table["tt"], bias.current("tt"), folder / "core")
+        wiring = 11e-15 * fingers * FINGER_W / 50.0
+        first = start(fingers, small, wiring)
+        turns = {role: turns_for(role, first[role]) for role in ("lg", "ls", "ld")}
+        vector0 = [od_for("lg", turns["lg"], first["lg"]), od_for("ls", turns["ls"], first["ls"]),
+                   od_for("ld", turns["ld"], first["ld"]), first["cin"] * 1e12, first["cout"] * 1e15]
+        notes.update(small=small, start=first)
+    else:
+        vector0, turns = start_from
+    cache: dict[tuple, tuple[float, list[Result], list[float]]] = {}
 
     def evaluate(vector):
         key = tuple(round(value, 2) for value in vector)
@@ -403,50 +408,51 @@ def tune(width: float, currents: dict[str, float], folder: Path, extra: list[Pat
             design = make_design(fingers, vector, turns, base)
             for role in ("lg", "ls", "ld"):
                 design.spiral(role).check()
-            results = simulate_all(design, chosen, lambda corner: bias_lines(currents[corner["name"]] / (fingers / 2)),
-                                   folder / "tune", extra)
+            results = simulate_all(design, chosen, bias.lines, folder / "tune", extra)
         except (ParameterError, SizingError) as error:
-            log(f"  {width:g} um: {error}")
-            cache[key] = (1e3, [])
+            log(f"  {fingers} fingers: {error}")
+            cache[key] = (1e3, [], list(vector))
             return 1e3
-        counter[0] += 1
         value = cost(results)
-        cache[key] = (value, results)
+        cache[key] = (value, results, list(vector))
         return value
 
-    steps = np.array([10.0, 10.0, 10.0, 0.5, 30.0])
+    steps = np.array([10.0, 10.0, 10.0, 0.5, 30.0]) * (0.3 if start_from else 1.0)
     simplex = [vector0] + [list(np.array(vector0) + np.eye(5)[index] * steps) for index in range(5)]
-    found = optimize.minimize(evaluate, vector0, method="Nelder-Mead",
-                              options={"initial_simplex": simplex, "maxfev": budget, "xatol": 0.5, "fatol": 0.02})
-    best = min(cache.values(), key=lambda item: item[0])
-    design = make_design(fingers, found.x, turns, base)
-    log(f"  {width:g} um: {counter[0]} runs, cost {best[0]:.2f}")
-    return design, best[1], {"small": small, "turns": turns, "start": first}
+    optimize.minimize(evaluate, vector0, method="Nelder-Mead",
+                      options={"initial_simplex": simplex, "maxfev": budget, "xatol": 0.3, "fatol": 0.01})
+    value, results, vector = min(cache.values(), key=lambda item: item[0])
+    if not results:
+        raise SizingError(f"{fingers} fingers: no design in the tuning simulated")
+    notes.update(design=make_design(fingers, vector, turns, base), results=results, vector=vector,
+                 turns=turns, cost=value, runs=len(cache))
+    return notes
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--widths", type=float, nargs="+", default=[40, 50, 60, 70, 90, 120])
-    parser.add_argument("--runs", type=Path, default=RUNS)
-    parser.add_argument("--budget", type=int, default=120, help="ngspice evaluations per width")
-    parser.add_argument("--current", type=float, default=1.45e-3, help="current per side (A) at every corner")
-    args = parser.parse_args(argv)
-    currents = {name: args.current for name in corners()}
-    extra: list[Path] = []
-    with concurrent.futures.ProcessPoolExecutor(max_workers=3) as pool:
-        jobs = {width: pool.submit(tune, width, currents, args.runs / f"w{width:g}", extra, args.budget)
-                for width in args.widths}
-        for width, job in jobs.items():
-            design, results, notes = job.result()
-            small = notes["small"]
-            print(f"{width:g} um ({design.fingers} x {FINGER_W:g} um): cgg {small['cgg'] * 1e15:.1f} fF, "
-                  f"cgd {small['cgd'] * 1e15:.2f} fF, gm {small['gm'] * 1e3:.1f} mS, cdd {small['cdd'] * 1e15:.1f} fF")
-            print(f"  lg {design.lg}  ls {design.ls}  ld {design.ld}  cin {design.cin}  cout {design.cout}")
-            for result in results:
-                print(f"  {result.corner}: S21 {result.s21:.2f} dB, S11 {result.s11:.2f} dB, S12 {result.s12:.1f} dB, "
-                      f"S22 {result.s22:.2f} dB, supply {result.supply * 1e3:.2f} mA")
-    return 0
+# Bias as the benches see it
 
 
-if __name__ == "__main__":
-    raise SystemExit(main())
+class IdealBias:
+    """A study option: the cell's reference replaced by an ideal current into the mirror device."""
+
+    def __init__(self, per_side: float, fingers: int, mirror_fingers: int):
+        self.per_side, self.ratio = per_side, fingers / mirror_fingers
+
+    def current(self, corner: str) -> float:
+        return self.per_side
+
+    def lines(self, corner: dict) -> str:
+        return bias_lines(self.per_side / self.ratio)
+
+
+class CellBias:
+    """The cell's own reference; its currents per corner come from an .op of the whole cell."""
+
+    def __init__(self, currents: dict[str, float]):
+        self.currents = currents
+
+    def current(self, corner: str) -> float:
+        return self.currents[corner]
+
+    def lines(self, corner: dict) -> str:
+        return ""
