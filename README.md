@@ -95,6 +95,20 @@ A cell that holds a spiral cannot be extracted by Magic, so `critra cell spiral`
 critra check build/cells/diffpair.gds cells/diffpair.toml
 ```
 
+## The LNA schematic
+
+The LNA's schematic `design/lna/lna.sch` is drawn in xschem from the kit's symbols. It is written by `design/lna/schematic.py` from the sizes file and is never edited by hand. Every device that the cell's netlist writer (`critra.lna.netlist`) puts out is placed in rows by function (core, spirals and centre taps, match, bypass, bias), with its nets joined by labels, and the fingers of M1, the replicas and the mirror each become one instance array such as `M1a[19:0]`. The kit's nmos symbol writes no `rfmode` or `pre_layout` and its spiral symbols append `m=`, so those instances carry a `format` of their own.
+
+One command writes the schematic, netlists it into `build/lna/` and checks the netlist:
+
+```
+PDK=ihp-sg13g2 build/venv/bin/python design/lna/schematic.py --netlist build/lna
+```
+
+xschem runs with the kit's xschemrc and `--tcl "set top_is_subckt 1"`, which writes the top as `.subckt lna inp inn outp outn VDD VSS`. A `netlist_options` instance in the schematic cannot do this in xschem 3.4.7. The netlist is then compared with the writer's text device by device, with names in any case and numbers in any SPICE form (`2.5u` equals `2.5e-6`), and the first difference fails with the device named. An error line in xschem's log fails too, because an error in the kit's xschemrc still leaves a netlist and an exit code of 0. `--check` netlists and checks the schematic as it stands without writing it, and `--sizes FILE` reads another sizes file.
+
+The schematic can only be written once the sizes file holds the `[lna]` table (spirals, capacitors, resistors and the mirror) that the sizing writes. Until then the command stops with "no lna entry".
+
 ## Folders
 
 | folder | contents |
@@ -102,7 +116,7 @@ critra check build/cells/diffpair.gds cells/diffpair.toml
 | `critra/` | the package: primitives, bulk ties and rings, spirals and their models, read-back, own checks, the own extraction of spiral cells, the hand estimates of cn_ratio and W_opt, and the command line |
 | `cells/` | one parameter file for each signed-off primitive instance |
 | `models/` | `inductors.lib`, the spiral subcircuits for ngspice, written by `python -m critra.spiralmodel`, and `spirals.toml`, the spirals it holds besides the cells |
-| `design/lna/` | the LNA sizes (`sizes.toml`), the core testbench `core.sp` and the replica study `cn_study.py` |
+| `design/lna/` | the LNA sizes (`sizes.toml`), the core testbench `core.sp`, the replica study `cn_study.py` and the schematic writer `schematic.py` |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest modules, one for each primitive |
 | `tests/cases/` | test inputs written by the project |
