@@ -156,13 +156,16 @@ class LnaCore(Primitive):
         return CapReplica(like=self.m1, fingers=self.cn_fingers)
 
     def to_spice(self) -> str:
+        # rfmode=1 makes signoff simulate the extracted fingers in the kit's RF form, as the LNA's benches do;
+        # LVS compares sizes only, so the schematic keeps one device per side
         m1, cn = self.m1, self.replica
+        rf = " rfmode=1"
         lines = [
             f".subckt {self.name} {' '.join(self.ports)}",
-            m1.instance_line("M1a", "da", "ga", "sa", "VSS"),
-            m1.instance_line("M1b", "db", "gb", "sb", "VSS"),
-            cn.instance_line("CNa", "db", "ga", "VSS"),
-            cn.instance_line("CNb", "da", "gb", "VSS"),
+            m1.instance_line("M1a", "da", "ga", "sa", "VSS") + rf,
+            m1.instance_line("M1b", "db", "gb", "sb", "VSS") + rf,
+            cn.instance_line("CNa", "db", "ga", "VSS") + rf,
+            cn.instance_line("CNb", "da", "gb", "VSS") + rf,
             f".ends {self.name}",
         ]
         return "\n".join(lines) + "\n"

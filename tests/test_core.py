@@ -11,8 +11,8 @@ def test_netlist_crosses_the_replicas():
     text = LnaCore(m1=Mosfet(w=2.8, nf=32), cn_fingers=16).to_spice()
     lines = text.splitlines()
     assert lines[0] == ".subckt lna_core ga gb da db sa sb VSS"
-    assert "XCNa db ga db VSS sg13_lv_nmos w=44.8u l=0.13u ng=16" in lines
-    assert "XCNb da gb da VSS sg13_lv_nmos w=44.8u l=0.13u ng=16" in lines
+    assert "XCNa db ga db VSS sg13_lv_nmos w=44.8u l=0.13u ng=16 rfmode=1" in lines
+    assert "XCNb da gb da VSS sg13_lv_nmos w=44.8u l=0.13u ng=16 rfmode=1" in lines
 
 
 def test_sizes_file_sets_the_core(tmp_path):

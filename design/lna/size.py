@@ -380,10 +380,32 @@ def cost(results: list[Result]) -> float:
     return -gain + 2.0 * max(0.0, s11 - S11_AIM) + 0.5 * max(0.0, s22 - S22_AIM)
 
 
+@functools.lru_cache(maxsize=64)
+def od_range(role: str, turns: float) -> tuple[float, float]:
+    """The least and greatest od that the drawn spiral of this role and turns accepts."""
+    from critra.builders import build_spiral
+
+    def drawn(od: float):
+        return build_spiral({"kind": "spiral", "metal": "TopMetal2", **spiral_values(role, turns, od)})
+
+    least = drawn(200.0).least_od()
+    low, high = least, 420.0
+    for _ in range(30):
+        middle = round((low + high) / 2, 1)
+        try:
+            drawn(middle).check()
+            low = middle
+        except ParameterError:
+            high = middle
+    return least, low
+
+
 def tune(fingers: int, bias, base: dict, folder: Path, extra: list[Path], budget: int,
          start_from: tuple[list[float], dict] | None = None, log=print) -> dict:
     """Tune the spirals and series capacitors of one width at tt and slow_hot; the best design and its runs.
 
+    The five values (od of Lg, Ls and Ld, Cin in pF, Cout in fF) are tuned together first, then the
+    output pair and the input three in turn, because the neutralised stage is nearly unilateral.
     bias(corner) gives the bench's bias lines (empty when the cell carries its own reference)."""
     table = corners()
     chosen = [table["tt"], table["slow_hot"]]
@@ -398,29 +420,50 @@ def tune(fingers: int, bias, base: dict, folder: Path, extra: list[Path], budget
         notes.update(small=small, start=first)
     else:
         vector0, turns = start_from
+    ranges = [od_range(role, turns[role]) for role in ("lg", "ls", "ld")] + [(0.2, 8.0), (20.0, 2000.0)]
     cache: dict[tuple, tuple[float, list[Result], list[float]]] = {}
 
     def evaluate(vector):
-        key = tuple(round(value, 2) for value in vector)
-        if key in cache:
-            return cache[key][0]
-        try:
-            design = make_design(fingers, vector, turns, base)
-            for role in ("lg", "ls", "ld"):
-                design.spiral(role).check()
-            results = simulate_all(design, chosen, bias.lines, folder / "tune", extra)
-        except (ParameterError, SizingError) as error:
-            log(f"  {fingers} fingers: {error}")
-            cache[key] = (1e3, [], list(vector))
-            return 1e3
-        value = cost(results)
-        cache[key] = (value, results, list(vector))
-        return value
+        # values outside what can be drawn are held at the edge and cost their distance from it
+        held = [min(max(value, low), high) for value, (low, high) in zip(vector, ranges)]
+        outside = sum(abs(value - kept) for value, kept in zip(vector, held))
+        key = tuple(round(value, 1) for value in held)
+        if key not in cache:
+            try:
+                design = make_design(fingers, held, turns, base)
+                for role in ("lg", "ls", "ld"):
+                    design.spiral(role).check()
+                results = simulate_all(design, chosen, bias.lines, folder / "tune", extra)
+                cache[key] = (cost(results), results, list(held))
+            except (ParameterError, SizingError) as error:
+                log(f"  {fingers} fingers: {error}")
+                cache[key] = (1e3, [], list(held))
+        return cache[key][0] + outside
 
-    steps = np.array([10.0, 10.0, 10.0, 0.5, 30.0]) * (0.3 if start_from else 1.0)
-    simplex = [vector0] + [list(np.array(vector0) + np.eye(5)[index] * steps) for index in range(5)]
-    optimize.minimize(evaluate, vector0, method="Nelder-Mead",
-                      options={"initial_simplex": simplex, "maxfev": budget, "xatol": 0.3, "fatol": 0.01})
+    def best() -> list[float]:
+        return min(cache.values(), key=lambda item: item[0])[2] if cache else list(vector0)
+
+    def search(indices: list[int], steps: list[float], count: int) -> None:
+        origin = best()
+
+        def partial(values):
+            vector = list(origin)
+            for index, value in zip(indices, values):
+                vector[index] = value
+            return evaluate(vector)
+
+        start_values = [origin[index] for index in indices]
+        simplex = [start_values] + [[value + (step if row == column else 0.0)
+                                     for column, (value, step) in enumerate(zip(start_values, steps))]
+                                    for row in range(len(indices))]
+        optimize.minimize(partial, start_values, method="Nelder-Mead",
+                          options={"initial_simplex": simplex, "maxfev": count, "xatol": 0.2, "fatol": 0.01})
+
+    scale = 0.3 if start_from else 1.0
+    search([0, 1, 2, 3, 4], [10 * scale, 10 * scale, 10 * scale, 0.5 * scale, 30 * scale], budget // 2)
+    search([2, 4], [4.0, 15.0], budget // 6)
+    search([0, 1, 3], [4.0, 4.0, 0.2], budget // 6)
+    search([2, 4], [2.0, 8.0], budget // 6)
     value, results, vector = min(cache.values(), key=lambda item: item[0])
     if not results:
         raise SizingError(f"{fingers} fingers: no design in the tuning simulated")
