@@ -256,17 +256,31 @@ def simulate(cell: str, text: str, corner: dict, bias: str, folder: Path, extra:
     result = Result(corner["name"], figures["s11_max_db"], figures["sdd21_db"], figures["s12_max_db"],
                     figures["s22_max_db"], supply)
     if noise:
-        spectra = []
-        for noisy in (True, False):
-            ngspice(folder, noise_deck(corner, bias, extra, noisy), "noise.sp")
-            data = np.loadtxt(folder / "noise.data", ndmin=2)
-            spectra.append(data[:, 1] ** 2)
-        total, own = spectra
-
-        # The source ran at the corner's temperature, and the IEEE figure takes it at 290 K.
-        source = (total - own) * 290.0 / (corner["temp"] + 273.15)
-        result.nf = float(np.max(10 * np.log10(1 + own / source)))
+        result.nf = noise_figure(corner, bias, folder, extra)
     return result
+
+
+def noise_figure(corner: dict, bias: str, folder: Path, extra: list[Path]) -> float:
+    """Worst NF over the band (dB), IEEE, with lna.spice and inductors.lib already in folder.
+
+    ngspice runs the source at the corner's temperature, so we run with and without the source's noise and
+    take the source's share back to 290 K. A resistor's own temp= does not do this in ngspice 45: a matched
+    pad at 290 K read 5.73 dB instead of 6.02 dB with it."""
+    spectra = []
+    for noisy in (True, False):
+        ngspice(folder, noise_deck(corner, bias, extra, noisy), "noise.sp")
+        try:
+            data = np.loadtxt(folder / "noise.data", ndmin=2)
+        except ValueError as error:
+            raise SizingError(f"{folder / 'noise.data'}: {error}") from None
+        if data.shape[0] < 1 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+            raise SizingError(f"{folder / 'noise.data'}: not one frequency and one noise column")
+        spectra.append(data[:, 1] ** 2)
+    total, own = spectra
+    source = (total - own) * 290.0 / (corner["temp"] + 273.15)
+    if np.any(source <= 0):
+        raise SizingError(f"{folder}: the source adds no noise at the output, so NF is undefined")
+    return float(np.max(10 * np.log10(1 + own / source)))
 
 
 # Core small-signal figures
@@ -476,16 +490,17 @@ def tune(fingers: int, bias, base: dict, folder: Path, extra: list[Path], budget
 
 
 class IdealBias:
-    """A study option: the cell's reference replaced by an ideal current into the mirror device."""
+    """The width sweep's bias: an ideal current into a bare mirror device, set per corner to the current per
+    side that the cell's reference gives there, so every width is judged at the chosen bias's currents."""
 
-    def __init__(self, per_side: float, fingers: int, mirror_fingers: int):
-        self.per_side, self.ratio = per_side, fingers / mirror_fingers
+    def __init__(self, currents: dict[str, float], fingers: int, mirror_fingers: int):
+        self.currents, self.ratio = currents, fingers / mirror_fingers
 
     def current(self, corner: str) -> float:
-        return self.per_side
+        return self.currents[corner]
 
     def lines(self, corner: dict) -> str:
-        return bias_lines(self.per_side / self.ratio)
+        return bias_lines(self.currents[corner["name"]] / self.ratio)
 
 
 class CellBias:
@@ -499,3 +514,66 @@ class CellBias:
 
     def lines(self, corner: dict) -> str:
         return ""
+
+
+# Sweep, choice and the sizes file
+
+WIRING = ROOT / "build" / "lna" / "core_wiring.spice"
+COUPLINGS = ROOT / "design" / "lna" / "couplings.spice"
+FLOORPLAN = ROOT / "design" / "lna" / "floorplan.toml"
+SPIRALS = ROOT / "models" / "spirals.toml"
+
+
+def quiet(*_):
+    pass
+
+
+def sweep_point(width: float, currents: dict[str, float], budget: int, runs: Path, extra: list[Path]) -> dict:
+    """One width of the sweep, tuned at the bias's currents, with NF at tt and slow_hot."""
+    fingers = 2 * round(width / FINGER_W / 2)
+    base = fixed_parts(fingers)
+    bias = IdealBias(currents, fingers, base["mirror_fingers"])
+    folder = runs / f"w{width:g}"
+    notes = tune(fingers, bias, base, folder, extra, budget, log=quiet)
+    table = corners()
+    notes["results"] = simulate_all(notes["design"], [table["tt"], table["slow_hot"]], bias.lines,
+                                    folder / "final", extra, noise=True)
+    notes["width"] = width
+    return notes
+
+
+def spiral_figures(values: dict) -> dict:
+    """L and Q at 5.8 GHz and the first self-resonance, for the drive the spiral sees in the LNA."""
+    model = _entry(tuple(sorted(values.items())))
+    network = model.section_network(True)
+    impedance = spiralmodel.differential if values["centertap"] else spiralmodel.series
+    resonance, figures = spiralmodel.drive(impedance, network, FREQUENCY)
+    drive = "differential" if values["centertap"] else "single-ended"
+    return {"drive": drive, "srf": resonance, "l": figures[0] if figures else None,
+            "q": figures[1] if figures else None}
+
+
+def describe(values: dict) -> str:
+    return (f"{values['turns']:g} turns, w {values['width']:g}, s {values['space']:g}, od {values['od']:g} um"
+            + (", tapped" if values["centertap"] else ""))
+
+
+def print_sweep(points: list[dict]) -> None:
+    print("width sweep (current per side as the bias gives it at each corner; tuned at tt and slow_hot)")
+    print(f"{'W um':>6} {'fingers':>7} {'Lg nH':>6} {'Ls nH':>6} {'Ld nH':>6} {'S21 tt':>7} {'S21 sh':>7} "
+          f"{'S11 tt':>7} {'S11 sh':>7} {'NF tt':>6} {'NF sh':>6}")
+    for point in points:
+        design, (tt, hot) = point["design"], point["results"]
+        inductance = [spiral_figures(getattr(design, role))["l"] for role in ("lg", "ls", "ld")]
+        shown = [f"{value * 1e9:6.2f}" if value else "   srf" for value in inductance]
+        print(f"{point['width']:>6g} {design.fingers:>7} {' '.join(shown)} {tt.s21:7.2f} {hot.s21:7.2f} "
+              f"{tt.s11:7.2f} {hot.s11:7.2f} {tt.nf:6.2f} {hot.nf:6.2f}")
+
+
+def choose(points: list[dict]) -> dict:
+    """The width with the most gain at slow_hot among those that meet S11 and NF at tt and slow_hot."""
+    meeting = [point for point in points
+               if all(result.s11 <= -10 and result.nf <= 4.5 for result in point["results"])]
+    if not meeting:
+        raise SizingError("no width of the sweep meets S11 and NF at tt and slow_hot")
+    return max(meeting, key=lambda point: (point["results"][1].s21, -point["width"]))
