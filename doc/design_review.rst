@@ -3,7 +3,7 @@ Design review
 
 The LNA is a pseudo-differential common-source stage without a cascode, neutralised by cross-coupled replica capacitors and matched with on-chip spirals. Before layout, the review of the plan worked concrete cases that would make a correct-looking design fail on silicon or in sign-off. Each finding below was checked against the kit or the ``signoff`` manual before the plan was changed.
 
-Note that every figure on this page is an estimate from the plan's review, worked on models outside this repository (schematic models of the core with the kit's transistor models and ideal passives). None of them is a run of this repository, which has no LNA benches or bias circuit yet. They tell us where to look, and the design is judged only by the runs that replace them.
+Note that every figure on this page is an estimate from the plan's review, worked on models outside this repository (schematic models of the core with the kit's transistor models and ideal passives). None of them is a run of this repository, which has no LNA benches yet. They tell us where to look, and the design is judged only by the runs that replace them.
 
 The last column of the findings names the test or run that will show the finding is handled once it is built, with its key in the sign-off pending list (``signoff/pending``). A row stays "not built yet" until that test exists and passes.
 
@@ -130,8 +130,8 @@ After the first landing a second review read the changed plan and these cases, w
    * - 12
      - Power at ``fast_hot`` fails with the plan's own currents. The limit at 1.32 V is 4.55 mA, and 3.1 mA at tt plus 45 % gives 4.50 mA before the reference branch.
      - high
-     - One tt current for every bench, worked back from ``fast_hot`` with the reference branch and a stated margin for Monte Carlo and extraction, about 2.9 mA in all. The gain at ``slow_hot`` is run at that current with hot metal resistance.
-     - the op bench at ``fast_hot`` and the gain row at ``slow_hot``, not built yet (``lna:spec``)
+     - One tt current for every bench, worked back from ``fast_hot`` with the reference branch and a stated margin for Monte Carlo and extraction. With the threshold-referenced bias of "Gate bias of the input pair" that is 3.95 mA in all at tt and 4.09 mA at ``fast_hot``, 10.2 % under the limit. The gain at ``slow_hot`` is run at that current with hot metal resistance.
+     - the bias study's table (``python3 design/lna/bias_study.py``); the op bench at ``fast_hot`` and the gain row at ``slow_hot``, not built yet (``lna:spec``)
    * - 13
      - The extracted netlist would put the spiral capacitance back on plain ground, because with the model's capacitance off the substrate node disappears. 240 fF behind 230 - j430 ohm acts like 43 fF, so sizing on 240 fF would leave Lg about 1 nH short on silicon while the row passes.
      - high

@@ -99,10 +99,10 @@ critra check build/cells/diffpair.gds cells/diffpair.toml
 
 | folder | contents |
 |---|---|
-| `critra/` | the package: primitives, bulk ties and rings, spirals and their models, read-back, own checks, the own extraction of spiral cells, the hand estimates of cn_ratio and W_opt, and the command line |
+| `critra/` | the package: primitives, bulk ties and rings, spirals and their models, read-back, own checks, the own extraction of spiral cells, the hand estimates of cn_ratio and W_opt, the LNA's gate bias, and the command line |
 | `cells/` | one parameter file for each signed-off primitive instance |
 | `models/` | `inductors.lib`, the spiral subcircuits for ngspice, written by `python -m critra.spiralmodel`, and `spirals.toml`, the spirals it holds besides the cells |
-| `design/lna/` | the LNA sizes (`sizes.toml`), the core testbench `core.sp` and the replica study `cn_study.py` |
+| `design/lna/` | the LNA sizes (`sizes.toml`), the core testbench `core.sp`, the replica study `cn_study.py` and the bias study `bias_study.py` |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest modules, one for each primitive |
 | `tests/cases/` | test inputs written by the project |
