@@ -156,16 +156,36 @@ def netlist(design: Design, name: str = "lna") -> str:
     lines += design.cbyp.lines("Cbyp", "VDD", "byp")
     lines.append(design.rbyp.line("Rbyp", "byp", "VSS"))
 
-    # gate bias: a mirror device like M1, degenerated as M1 is, fed to the gates through rppd
-    lines += fingers("Mb", design.mirror_fingers, "vbias", "vbias", "bias_s", w, l)
-    lines.append(design.rmirror.line("Rmb", "bias_s", "VSS"))
-    lines.append(design.rfeed.line("Rfa", "vbias", "ga"))
-    lines.append(design.rfeed.line("Rfb", "vbias", "gb"))
+    # gate bias: the cell's reference, or for the width sweep a bare mirror device fed from the bench
     if design.bias is not None:
-        lines += design.bias.lines()
+        from . import bias as biasing
+
+        lines += biasing.netlist(design.bias, design.fingers, w, l, tap_ohms=design.rcs.value,
+                                 half_ohms=source_half_ohms(design))
+    else:
+        lines += fingers("Mb", design.mirror_fingers, "vbias", "vbias", "bias_s", w, l)
+        lines.append(design.rmirror.line("Rmb", "bias_s", "VSS"))
+        lines.append(design.rfeed.line("Rfa", "vbias", "ga"))
+        lines.append(design.rfeed.line("Rfb", "vbias", "gb"))
 
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def _bias(table: dict):
+    if "bias" not in table:
+        return None
+    from . import bias as biasing
+
+    return biasing.Bias.from_table(table["bias"])
+
+
+def source_half_ohms(design: Design) -> float:
+    """DC resistance of one half of the degeneration spiral, LA to its tap (ohm)."""
+    from . import spiralmodel
+
+    model = spiralmodel.from_cell({"kind": "spiral", "metal": "TopMetal2", **design.ls})
+    return spiralmodel.series(spiralmodel.without(model.section_network(True), "C"), 1e3).real / 2
 
 
 def load(path: str | Path | None = None) -> Design:
@@ -173,9 +193,11 @@ def load(path: str | Path | None = None) -> Design:
     try:
         m1, lna = table["M1"], table["lna"]
 
-        def cap(key: str) -> Cap | None:
-            entry = lna.get(key)
-            return None if entry is None else Cap(float(entry["w"]), float(entry["l"]), int(entry.get("count", 1)))
+        def cap(key: str, optional: bool = False) -> Cap | None:
+            if optional and key not in lna:
+                return None
+            entry = lna[key]
+            return Cap(float(entry["w"]), float(entry["l"]), int(entry.get("count", 1)))
 
         def res(key: str) -> Res:
             entry = lna[key]
@@ -183,9 +205,9 @@ def load(path: str | Path | None = None) -> Design:
 
         return Design(finger_w=float(m1["w"]), l=float(m1["l"]), fingers=int(m1["nf"]),
                       replica_fingers=int(table["CN"]["fingers"]), lg=dict(lna["lg"]), ls=dict(lna["ls"]),
-                      ld=dict(lna["ld"]), cin=cap("cin"), cout=cap("cout"), cd=cap("cd"), rcs=res("rcs"),
+                      ld=dict(lna["ld"]), cin=cap("cin"), cout=cap("cout"), cd=cap("cd", optional=True), rcs=res("rcs"),
                       rcd=res("rcd"), rfeed=res("rfeed"), cbyp=cap("cbyp"), rbyp=res("rbyp"),
-                      mirror_fingers=int(lna["mirror_fingers"]), rmirror=res("rmirror"))
+                      mirror_fingers=int(lna["mirror_fingers"]), rmirror=res("rmirror"), bias=_bias(table))
     except KeyError as error:
         raise ParameterError(f"sizes file {path or sizes_file.DEFAULT}: no {error.args[0]} entry") from None
     except (TypeError, ValueError) as error:
@@ -219,4 +241,6 @@ def dump(design: Design, comment: str) -> str:
     for key in ("rcs", "rcd", "rfeed", "rbyp", "rmirror"):
         res = getattr(design, key)
         parts.append(f"[lna.{key}]\n" + _table({"w": res.w, "l": res.l, "b": res.b}))
+    if design.bias is not None:
+        parts.append(design.bias.to_table().rstrip("\n"))
     return "\n\n".join(parts) + "\n"

@@ -127,3 +127,19 @@ def test_cost_rewards_gain_and_punishes_s11():
     worse = [size.Result("tt", -14, 13, -40, -11, 0, None), size.Result("slow_hot", -12, 12, -40, -11, 0, None)]
     assert size.cost(better) == pytest.approx(-12.0)
     assert size.cost(worse) > size.cost(better)
+
+
+def test_wiring_scaled_to_the_finger_count(tmp_path, monkeypatch):
+    source = tmp_path / "core_wiring.spice"
+    source.write_text("* wiring\nCwiring_Cw0 0 xdut.da 2.5f\nCwiring_Cw1 xdut.ga xdut.db 1f\n")
+    monkeypatch.setattr(size, "WIRING", source)
+    text = size.scaled_wiring(30, 20, tmp_path / "out" / "scaled.spice").read_text()
+    assert "Cwiring_Cw0 0 xdut.da 3.75f" in text and "Cwiring_Cw1 xdut.ga xdut.db 1.5f" in text
+
+
+def test_wiring_with_a_garbled_line_refused(tmp_path, monkeypatch):
+    source = tmp_path / "core_wiring.spice"
+    source.write_text("Cwiring_Cw0 0 xdut.da 2.5p\n")
+    monkeypatch.setattr(size, "WIRING", source)
+    with pytest.raises(size.SizingError, match="cannot read"):
+        size.scaled_wiring(30, 20, tmp_path / "scaled.spice")

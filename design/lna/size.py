@@ -30,10 +30,13 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from critra import bias as biasing  # noqa: E402
 from critra import lna, rf, spiralmodel, tech  # noqa: E402
 from critra.inductance import Geometry, total_inductance  # noqa: E402
 from critra.lna import Cap, Design  # noqa: E402
 from critra.primitive import ParameterError  # noqa: E402
+
+import bias_study  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 RUNS = ROOT / "build" / "lna" / "sizing"
@@ -42,6 +45,9 @@ FREQUENCY = 5.8e9
 OMEGA = 2 * math.pi * FREQUENCY
 FINGER_W = 2.5  # um
 LENGTH = 0.13  # um
+
+# the M1 finger count at which the reference's currents are taken for the sweep
+REFERENCE_FINGERS = 20
 
 # what the tuning aims at: S11 with room for extraction and mismatch, S22 as the stretch row asks
 S11_AIM = -13.0
@@ -415,14 +421,14 @@ def od_range(role: str, turns: float) -> tuple[float, float]:
 
 
 def tune(fingers: int, bias, base: dict, folder: Path, extra: list[Path], budget: int,
-         start_from: tuple[list[float], dict] | None = None, log=print) -> dict:
-    """Tune the spirals and series capacitors of one width at tt and slow_hot; the best design and its runs.
+         start_from: tuple[list[float], dict] | None = None, log=print, names=("tt", "slow_hot")) -> dict:
+    """Tune the spirals and series capacitors of one width at the named corners; the best design and its runs.
 
     The five values (od of Lg, Ls and Ld, Cin in pF, Cout in fF) are tuned together first, then the
     output pair and the input three in turn, because the neutralised stage is nearly unilateral.
     bias(corner) gives the bench's bias lines (empty when the cell carries its own reference)."""
     table = corners()
-    chosen = [table["tt"], table["slow_hot"]]
+    chosen = [table[name] for name in names]
     notes = {}
     if start_from is None:
         small = core_figures(fingers, fingers // 2, table["tt"], bias.current("tt"), folder / "core")
@@ -524,16 +530,39 @@ FLOORPLAN = ROOT / "design" / "lna" / "floorplan.toml"
 SPIRALS = ROOT / "models" / "spirals.toml"
 
 
+def core_fingers() -> int:
+    """M1's finger count in the sizes file, which the core cell is drawn from."""
+    return int(tomllib.loads(SIZES.read_text())["M1"]["nf"])
+
+
 def quiet(*_):
     pass
 
 
-def sweep_point(width: float, currents: dict[str, float], budget: int, runs: Path, extra: list[Path]) -> dict:
-    """One width of the sweep, tuned at the bias's currents, with NF at tt and slow_hot."""
+def scaled_wiring(fingers: int, extracted_fingers: int, path: Path) -> Path:
+    """The extracted core's wiring include scaled to another finger count, for the sweep only.
+
+    Only the core at the sizes file's width is extracted, so the sweep takes its wiring in proportion to
+    the finger count. The chosen width is then refined on its own extraction."""
+    lines = []
+    for line in WIRING.read_text().splitlines():
+        found = re.match(r"^(C\S+\s+\S+\s+\S+\s+)([-+0-9.eE]+)f\s*$", line)
+        if line.startswith("C") and not found:
+            raise SizingError(f"{WIRING}: cannot read the capacitor line {line!r}")
+        lines.append(f"{found.group(1)}{float(found.group(2)) * fingers / extracted_fingers:.6g}f" if found else line)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sweep_point(width: float, currents: dict[str, float], budget: int, runs: Path, extracted: int) -> dict:
+    """One width of the sweep, tuned at the bias's currents with the core's wiring scaled to it, with NF at
+    tt and slow_hot."""
     fingers = 2 * round(width / FINGER_W / 2)
     base = fixed_parts(fingers)
     bias = IdealBias(currents, fingers, base["mirror_fingers"])
     folder = runs / f"w{width:g}"
+    extra = [scaled_wiring(fingers, extracted, folder / "core_wiring.spice")]
     notes = tune(fingers, bias, base, folder, extra, budget, log=quiet)
     table = corners()
     notes["results"] = simulate_all(notes["design"], [table["tt"], table["slow_hot"]], bias.lines,
@@ -560,14 +589,19 @@ def describe(values: dict) -> str:
 
 def print_sweep(points: list[dict]) -> None:
     print("width sweep (current per side as the bias gives it at each corner; tuned at tt and slow_hot)")
-    print(f"{'W um':>6} {'fingers':>7} {'Lg nH':>6} {'Ls nH':>6} {'Ld nH':>6} {'S21 tt':>7} {'S21 sh':>7} "
+    print("  Cgg, Cgd, gm and Cdd of one side at tt from the core's .op and a 5.8 GHz .ac; L at 5.8 GHz as each")
+    print("  spiral is driven (Lg single-ended, Ls and Ld differential) and its first self-resonance")
+    print(f"{'W um':>6} {'fingers':>7} {'Cgg fF':>6} {'Cgd fF':>6} {'gm mS':>6} {'Cdd fF':>6} "
+          f"{'Lg nH':>6} {'Ls nH':>6} {'Ld nH':>6} {'SRF GHz (Lg/Ls/Ld)':>20} {'S21 tt':>7} {'S21 sh':>7} "
           f"{'S11 tt':>7} {'S11 sh':>7} {'NF tt':>6} {'NF sh':>6}")
     for point in points:
-        design, (tt, hot) = point["design"], point["results"]
-        inductance = [spiral_figures(getattr(design, role))["l"] for role in ("lg", "ls", "ld")]
-        shown = [f"{value * 1e9:6.2f}" if value else "   srf" for value in inductance]
-        print(f"{point['width']:>6g} {design.fingers:>7} {' '.join(shown)} {tt.s21:7.2f} {hot.s21:7.2f} "
-              f"{tt.s11:7.2f} {hot.s11:7.2f} {tt.nf:6.2f} {hot.nf:6.2f}")
+        design, (tt, hot), small = point["design"], point["results"], point["small"]
+        figures = [spiral_figures(getattr(design, role)) for role in ("lg", "ls", "ld")]
+        shown = [f"{item['l'] * 1e9:6.2f}" if item["l"] else "   srf" for item in figures]
+        resonances = "/".join(f"{item['srf'] / 1e9:.1f}" if item["srf"] else ">60" for item in figures)
+        print(f"{point['width']:>6g} {design.fingers:>7} {small['cgg'] * 1e15:6.1f} {small['cgd'] * 1e15:6.1f} "
+              f"{small['gm'] * 1e3:6.2f} {small['cdd'] * 1e15:6.1f} {' '.join(shown)} {resonances:>20} "
+              f"{tt.s21:7.2f} {hot.s21:7.2f} {tt.s11:7.2f} {hot.s11:7.2f} {tt.nf:6.2f} {hot.nf:6.2f}")
 
 
 def choose(points: list[dict]) -> dict:
@@ -577,3 +611,145 @@ def choose(points: list[dict]) -> dict:
     if not meeting:
         raise SizingError("no width of the sweep meets S11 and NF at tt and slow_hot")
     return max(meeting, key=lambda point: (point["results"][1].s21, -point["width"]))
+
+
+# power limit and the share of it kept for Monte Carlo and extraction
+POWER_MW = 6.0
+POWER_MARGIN = 0.10
+
+
+def print_bias(study: dict[str, dict]) -> None:
+    print("bias per corner (the reference with M1 at the sweep's 20 fingers, from design/lna/bias_study.py)")
+    print(f"{'corner':>10} {'per side mA':>11} {'gm mS':>6} {'supply mA':>9} {'power mW':>8}")
+    for name, figures in study.items():
+        print(f"{name:>10} {figures['side_a'] * 1e3:11.3f} {figures['gm_a'] * 1e3:6.2f} "
+              f"{figures['supply'] * 1e3:9.3f} {figures['power'] * 1e3:8.3f}")
+    table = corners()
+    hot = table["fast_hot"]
+    allowed = POWER_MW / hot["vdd"] * (1 - POWER_MARGIN)
+    found = study["fast_hot"]["supply"] * 1e3
+    print(f"fast_hot at {hot['vdd']:g} V allows {POWER_MW / hot['vdd']:.3f} mA; with {POWER_MARGIN:.0%} kept for "
+          f"Monte Carlo and extraction, {allowed:.3f} mA. The reference draws {found:.3f} mA there, "
+          f"which sets {study['tt']['supply'] * 1e3:.3f} mA at tt, reference branch included.")
+    if found > allowed:
+        raise SizingError(f"the bias draws {found:.3f} mA at fast_hot, above the {allowed:.3f} mA the margin allows")
+
+
+def spirals_file(design: Design) -> str:
+    lines = ["# Spirals that models/inductors.lib holds besides the spiral cells in cells/, in the keys of a spiral cell",
+             "# file (turns per half, width, space, od, centertap, shape), and gap, the distance in um from the outer",
+             "# metal to the substrate tie (default 22, as critra draws a spiral cell).",
+             "# The LNA's spirals below are written by design/lna/size.py --write.", ""]
+    for role, name in (("lg", "lna_lg"), ("ls", "lna_ls"), ("ld", "lna_ld")):
+        values = getattr(design, role)
+        lines.append("[[spiral]]")
+        lines.append(f'name = "{name}"')
+        lines.append(lna._table(values))
+        lines.append("")
+    return "\n".join(lines)
+
+
+def write_views(design: Design, comment: str) -> None:
+    """The sizes file, the spiral list and the model library that follows from it."""
+    SIZES.write_text(lna.dump(design, comment))
+    SPIRALS.write_text(spirals_file(design))
+    library_text = spiralmodel.library(spiralmodel.project_spirals())
+    (ROOT / "models" / "inductors.lib").write_text(library_text)
+
+
+# Ld's circulating current couples straight into both gate spirals, and the mirror image turns that into
+# differential feedback: at a 10 um gap (k 0.022) S12 rose from -55 to -19.5 dB at tt. At 200 um k is about 0.003.
+DRAIN_CLEARANCE = 200.0
+
+
+def floorplan_of(design: Design, folder: Path) -> None:
+    from critra import floorplan
+
+    cells = {"Lga": design.lg, "Lgb": design.lg, "Ls": design.ls, "Ld": design.ld}
+    floorplan.build(cells, folder, FLOORPLAN, COUPLINGS, floorplan.Spacing(drain_clearance=DRAIN_CLEARANCE))
+
+
+def wiring() -> None:
+    done = subprocess.run([sys.executable, str(ROOT / "design" / "lna" / "wiring.py")], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SizingError(f"design/lna/wiring.py failed: {(done.stdout + done.stderr).strip()[-400:]}")
+
+
+def refine(chosen: dict, bias: "biasing.Bias", runs: Path, budget: int) -> None:
+    """The chosen width again, with the cell's own reference, the extracted core's wiring and the couplings."""
+    comment = ("LNA sizes, generated by design/lna/size.py --write; edit the script, not this file.\n"
+               "M1 and the replicas are drawn finger by finger; [lna] holds the spirals (as spiral cell files),\n"
+               "the cap_cmim units and rppd sizes; [bias] holds the reference.")
+    design = dataclasses.replace(chosen["design"], bias=bias)
+    fingers = design.fingers
+    table = corners()
+
+    # first pass of the includes at the sweep's sizes
+    write_views(design, comment)
+    wiring()
+    floorplan_of(design, runs / "floorplan")
+
+    cell_bias = CellBias({})
+    extra = [WIRING, COUPLINGS]
+    base = {key: getattr(design, key) for key in ("rcs", "rcd", "rfeed", "cbyp", "rbyp", "mirror_fingers", "rmirror",
+                                                  "bias")}
+    notes = tune(fingers, cell_bias, base, runs, extra, budget, start_from=(chosen["vector"], chosen["turns"]),
+                 names=tuple(table))
+    design = notes["design"]
+
+    # the couplings follow the tuned spirals
+    write_views(design, comment)
+    floorplan_of(design, runs / "floorplan")
+    results = simulate_all(design, list(table.values()), cell_bias.lines, runs / "verify", extra, noise=True)
+    print(f"refined {design.width:g} um per side with the cell's reference, the core's wiring and the couplings:")
+    for result in results:
+        print(f"  {result.corner:>9}: S21 {result.s21:6.2f} dB, S11 {result.s11:6.2f} dB, S12 {result.s12:6.1f} dB, "
+              f"S22 {result.s22:6.2f} dB, NF {result.nf:5.2f} dB, supply {result.supply * 1e3:.3f} mA")
+    for role in ("lg", "ls", "ld"):
+        values = getattr(design, role)
+        figures = spiral_figures(values)
+        shown = (f"L {figures['l'] * 1e9:.2f} nH, Q {figures['q']:.1f}" if figures["l"] else "above its resonance")
+        resonance = f"{figures['srf'] / 1e9:.2f} GHz" if figures["srf"] else "above 60 GHz"
+        print(f"  {role}: {describe(values)}; {figures['drive']} {shown} at 5.8 GHz, first self-resonance {resonance}")
+    print(f"  cin {design.cin}, cout {design.cout}")
+    print(f"wrote {SIZES.relative_to(ROOT)}, {SPIRALS.relative_to(ROOT)}, models/inductors.lib, "
+          f"{FLOORPLAN.relative_to(ROOT)} and {COUPLINGS.relative_to(ROOT)}")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--widths", type=float, nargs="+", default=[40, 50, 60, 70, 90, 120])
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--budget", type=int, default=150, help="ngspice evaluations per width")
+    parser.add_argument("--jobs", type=int, default=3, help="widths tuned at once, two ngspice runs each")
+    parser.add_argument("--write", action="store_true",
+                        help="refine the chosen width with the wiring and couplings and write the sizes")
+    args = parser.parse_args(argv)
+
+    try:
+        bias = biasing.load(SIZES)
+        study = bias_study.currents(bias, REFERENCE_FINGERS, FINGER_W, runs=args.runs / "bias")
+        print_bias(study)
+        currents = {name: figures["side_a"] for name, figures in study.items()}
+
+        # the core as the sizes file holds it now, extracted once for the sweep
+        wiring()
+        extracted = core_fingers()
+        with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            jobs = [pool.submit(sweep_point, width, currents, args.budget, args.runs, extracted)
+                    for width in args.widths]
+            points = [job.result() for job in jobs]
+        print_sweep(points)
+        chosen = choose(points)
+        print(f"chosen: {chosen['width']:g} um per side, {chosen['results'][1].s21:.2f} dB at slow_hot in the sweep")
+        if args.write:
+            refine(chosen, bias, args.runs / "final", args.budget)
+    except (SizingError, ParameterError, bias_study.StudyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
