@@ -5,12 +5,11 @@ lna_core testbench: replica capacitance over the Cgd of M1 at the LNA bias, 5.8 
 Xdut ga gb da db sa sb VSS lna_core
 Xdutb ga2 gb2 da2 db2 sa2 sb2 VSS lna_core
 
-* Gate voltage for 1.556 mA per side at tt, held at every corner. From 0.484 V
-* to 0.65 V the ratio moved by at most 0.007 at any corner, with
-*   python3 design/lna/cn_study.py --fingers 16 16 --vg 0.484 0.5 0.547 0.6 0.65
-* Below 0.484 V M1 carries under 0.5 mA at slow_hot and the run stops (at 0.45 V
-* at tt as well), see cn_study.py --fingers 16 16 --vg 0.45 0.483.
-.param vg = 0.547
+* Gate voltage for 1.9 mA per side at tt (the LNA's reference gives 1.888 mA there),
+* held at every corner. With 10 replica fingers on 20 of M1 the ratio is 1.003 to
+* 1.005 in every device form at 0.634 V, with
+*   python3 design/lna/cn_study.py --fingers 10 10 --vg 0.56 0.6 0.634
+.param vg = 0.634
 
 * bias, gates at AC ground
 Vvss VSS 0 0
