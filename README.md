@@ -11,9 +11,9 @@ make cells
 make test
 ```
 
-`make cells` builds the venv under `build/venv` if it is missing, with critra and its pinned dependencies on Python 3.11, and then builds every parameter file in `cells/` into `build/cells/`, one GDS and one SPICE file per cell. `make test` runs pytest, builds the cells and then runs `signoff run` on each configuration in `CONFIGS` (today only `signoff/primitives.toml`), with its log in `build/NAME.signoff.log`.
+`make cells` builds the venv under `build/venv` if it is missing, with critra and its pinned dependencies on Python 3.11, and then builds every parameter file in `cells/` into `build/cells/`, one GDS and one SPICE file per cell. `make test` runs pytest, builds the cells, netlists the LNA schematic and extracts the LNA core's wiring (`make lna-views`), and then runs `signoff run` on each configuration in `CONFIGS` (`signoff/primitives.toml` and `signoff/lna.toml`), with its log in `build/NAME.signoff.log`.
 
-Only a last line of `SIGNOFF PASS` from `signoff` means signed off, so `make test` fails on any other verdict. An open or partial verdict counts as a failure here, even though `signoff` itself exits with 0 for both.
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off, and `make test` demands it of the primitives. An open or partial verdict counts as a failure there, even though `signoff` itself exits with 0 for both. The LNA has no layout yet, so its rows can only be met on the schematic and its verdict can be no better than `SIGNOFF OPEN`. For the LNA `make test` therefore accepts `SIGNOFF OPEN` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Everything that keeps it open is listed in `signoff/pending`.
 
 The Python 3.11 used for the venv is `$PYTHON_EXE` if it is set and works, otherwise the first working `python3.11` or `python3` on PATH. Editing `pyproject.toml` or the Makefile reinstalls into the venv on the next run, and `make clean` leaves the venv in place.
 
@@ -109,7 +109,28 @@ PDK=ihp-sg13g2 build/venv/bin/python design/lna/schematic.py --netlist build/lna
 
 xschem runs with the kit's xschemrc and `--tcl "set top_is_subckt 1"`, which writes the top as `.subckt lna inp inn outp outn VDD VSS`. A `netlist_options` instance in the schematic cannot do this in xschem 3.4.7. The netlist is then compared with the writer's text device by device, with names in any case and numbers in any SPICE form (`2.5u` equals `2.5e-6`), and the first difference fails with the device named. An error line in xschem's log fails too, because an error in the kit's xschemrc still leaves a netlist and an exit code of 0. `--check` netlists and checks the schematic as it stands without writing it, and `--sizes FILE` reads another sizes file.
 
-The schematic can only be written once the sizes file holds the `[lna]` table (spirals, capacitors, resistors and the mirror) that the sizing writes. Until then the command stops with "no lna entry".
+A sizes file without the `[lna]` table (spirals, capacitors and resistors) is refused with "no lna entry".
+
+## LNA sizing and benches
+
+`design/lna/size.py` sizes the LNA and writes `design/lna/sizes.toml`, which is generated and never edited by hand:
+
+```
+PDK=ihp-sg13g2 build/venv/bin/python design/lna/size.py --write
+```
+
+It starts from the bias. `design/lna/bias_study.py` gives the current per side that the cell's reference sets at each locked corner, and the script checks that the supply current at `fast_hot` keeps 10 % of the power limit in hand. It then sweeps the width of M1 from 40 to 120 um per side. At each width it reads the core's small-signal figures at that current, starts the three spirals and the two series capacitors from design equations, and tunes them in ngspice on the whole cell at tt and `slow_hot`, with the spiral models of `models/inductors.lib` and the extracted core's wiring scaled to the width. The table it prints gives S21, S11 and NF at both corners. The width with the most gain at `slow_hot` that meets S11 and NF is then tuned again at all four corners with the cell's own reference, the core's wiring extracted at that width (`design/lna/wiring.py`) and the couplings of the spiral floorplan. `--write` writes the sizes, the LNA's spirals into `models/spirals.toml` and `models/inductors.lib`, the floorplan `design/lna/floorplan.toml` and the couplings include `design/lna/couplings.spice`. The whole run takes about 20 minutes on three cores. After it, the schematic is written again with `design/lna/schematic.py --netlist build/lna`.
+
+The LNA's benches are plain ngspice decks that `signoff/lna.toml` lists:
+
+| bench | deck | prints |
+|---|---|---|
+| op | `design/lna/op.sp` | `power_mw` (supply current times VDD, bias included) and `supply_ma` |
+| sp | `design/lna/sp.sp`, with `python3 -m critra.rf sp` after it | `s11_max_db`, `s12_max_db` and `s22_max_db` (worst over 5.6 to 6.0 GHz), `sdd21_db` at 5.8 GHz and `imbalance_db` |
+
+The sp bench runs four 50 ohm ports and `critra.rf` converts its S-parameters to mixed mode with scikit-rf. A figure in dB never goes below -100 dB, so a shorted or open output prints a finite number. Both benches include the extracted core's wiring (`build/lna/core_wiring.spice`, written by `make lna-views`) and the spiral couplings. Neither include is ever part of the schematic netlist, because the kit's LVS reader rejects coupling lines and the extraction brings its own wiring.
+
+`make lna` netlists the schematic, extracts the core's wiring, prints the op and sp figures at tt on the schematic, and writes `build/lna/lna.s4p` and a plot `build/lna/lna.png` (Sdd11 on a Smith chart, Sdd21 and Sdd12 against frequency). `make lna-signoff` runs `signoff run signoff/lna.toml`. The datasheet figures at every corner are in "LNA on the schematic" (`doc/lna.rst`).
 
 ## Folders
 
