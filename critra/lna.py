@@ -97,12 +97,21 @@ class Design:
     cd: Cap | None
     rcs: Res
     rcd: Res
-    rfeed: Res
+    rfeed: Res | None
     cbyp: Cap
     rbyp: Res
-    mirror_fingers: int
-    rmirror: Res
+    mirror_fingers: int | None
+    rmirror: Res | None
     bias: object | None = None
+
+    def __post_init__(self):
+        # the bare mirror serves the width sweep, which feeds it from the bench; the cell's reference has its own
+        bare = (self.mirror_fingers, self.rmirror, self.rfeed)
+        if self.bias is None and None in bare:
+            raise ParameterError("sizes: without a [bias] table the cell needs mirror_fingers, rmirror and rfeed")
+        if self.bias is not None and any(item is not None for item in bare):
+            raise ParameterError("sizes: mirror_fingers, rmirror and rfeed belong to the bare mirror, and the "
+                                 "[bias] table brings its own mirror and feed resistors")
 
     @property
     def width(self) -> float:
@@ -199,17 +208,28 @@ def load(path: str | Path | None = None) -> Design:
             entry = lna[key]
             return Cap(float(entry["w"]), float(entry["l"]), int(entry.get("count", 1)))
 
-        def res(key: str) -> Res:
+        bias = _bias(table)
+        bare = bias is None
+
+        def res(key: str, needed: bool = True) -> Res | None:
+            if not needed:
+                if key in lna:
+                    raise ParameterError(f"sizes file {path or sizes_file.DEFAULT}: {key} belongs to the bare "
+                                         "mirror, and the [bias] table brings its own")
+                return None
             entry = lna[key]
             return Res(float(entry["w"]), float(entry["l"]), int(entry.get("b", 0)))
 
         return Design(finger_w=float(m1["w"]), l=float(m1["l"]), fingers=int(m1["nf"]),
                       replica_fingers=int(table["CN"]["fingers"]), lg=dict(lna["lg"]), ls=dict(lna["ls"]),
                       ld=dict(lna["ld"]), cin=cap("cin"), cout=cap("cout"), cd=cap("cd", optional=True), rcs=res("rcs"),
-                      rcd=res("rcd"), rfeed=res("rfeed"), cbyp=cap("cbyp"), rbyp=res("rbyp"),
-                      mirror_fingers=int(lna["mirror_fingers"]), rmirror=res("rmirror"), bias=_bias(table))
+                      rcd=res("rcd"), rfeed=res("rfeed", bare), cbyp=cap("cbyp"), rbyp=res("rbyp"),
+                      mirror_fingers=int(lna["mirror_fingers"]) if bare else None, rmirror=res("rmirror", bare),
+                      bias=bias)
     except KeyError as error:
         raise ParameterError(f"sizes file {path or sizes_file.DEFAULT}: no {error.args[0]} entry") from None
+    except ParameterError:
+        raise
     except (TypeError, ValueError) as error:
         raise ParameterError(f"sizes file {path or sizes_file.DEFAULT}: {error}") from None
 
@@ -231,7 +251,7 @@ def dump(design: Design, comment: str) -> str:
              "[M1]\n" + _table({"device": "sg13_lv_nmos", "w": design.finger_w, "l": design.l, "nf": design.fingers}),
              "[CN]\n" + _table({"fingers": design.replica_fingers}),
              "[core]\n" + _table({"pattern": "ABBA", "dummies": 2}),
-             "[lna]\n" + _table({"mirror_fingers": design.mirror_fingers})]
+             "[lna]" + (f"\n{_table({'mirror_fingers': design.mirror_fingers})}" if design.bias is None else "")]
     for key in ("lg", "ls", "ld"):
         parts.append(f"[lna.{key}]\n" + _table(getattr(design, key)))
     for key in ("cin", "cout", "cd", "cbyp"):
@@ -240,6 +260,8 @@ def dump(design: Design, comment: str) -> str:
             parts.append(f"[lna.{key}]\n" + _table({"w": cap.w, "l": cap.l, "count": cap.count}))
     for key in ("rcs", "rcd", "rfeed", "rbyp", "rmirror"):
         res = getattr(design, key)
+        if res is None:
+            continue
         parts.append(f"[lna.{key}]\n" + _table({"w": res.w, "l": res.l, "b": res.b}))
     if design.bias is not None:
         parts.append(design.bias.to_table().rstrip("\n"))

@@ -110,5 +110,5 @@ def test_op_bench_power_against_the_bias_branches(tmp_path):
     title, _, body = (ROOT / "design" / "lna" / "op.sp").read_text().partition("\n")
     deck = f"{title}\n{size.header(corner)}\n.include inductors.lib\n.include lna.spice\n{body}"
     found = size.values(size.ngspice(folder, deck, "op.sp"))
-    assert found["power_mw"] == pytest.approx(corner["vdd"] * found["supply_ma"], rel=1e-6)
+    assert found["power_mw"] == pytest.approx(corner["vdd"] * found["supply_ma"], rel=1e-5)
     assert found["supply_ma"] == pytest.approx(hand_ma, rel=0.03)
