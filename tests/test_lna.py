@@ -1,14 +1,13 @@
 """The LNA cell's netlist writer, its sizes file, and the op bench's power against the bias's branch currents."""
 
 import re
-import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
 from critra import bias as biasing
-from critra import lna, spiralmodel, tech
+from critra import lna
 from critra.primitive import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]

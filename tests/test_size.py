@@ -1,13 +1,12 @@
 """The LNA sizing script's own measurements: NF, the kit-part values, the spiral search and the choice of width."""
 
 import math
-import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
-from critra import lna, tech
+from critra import lna
 from critra.primitive import ParameterError
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design" / "lna"))
@@ -143,3 +142,33 @@ def test_wiring_with_a_garbled_line_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(size, "WIRING", source)
     with pytest.raises(size.SizingError, match="cannot read"):
         size.scaled_wiring(30, 20, tmp_path / "scaled.spice")
+
+
+def study(fast_hot_supply: float) -> dict:
+    figures = {"side_a": 1.9e-3, "gm_a": 15e-3, "supply": 3.9e-3, "power": 4.7e-3}
+    return {"tt": figures, "slow_hot": figures, "fast_cold": figures,
+            "fast_hot": {**figures, "supply": fast_hot_supply}}
+
+
+def test_bias_just_inside_the_power_margin_passes(capsys):
+    allowed = size.POWER_MW / CORNERS["fast_hot"]["vdd"] * (1 - size.POWER_MARGIN) * 1e-3
+    size.print_bias(study(allowed * 0.999))
+    assert "allows 4.545 mA" in capsys.readouterr().out
+
+
+def test_bias_just_past_the_power_margin_is_refused():
+    allowed = size.POWER_MW / CORNERS["fast_hot"]["vdd"] * (1 - size.POWER_MARGIN) * 1e-3
+    with pytest.raises(size.SizingError, match="above the"):
+        size.print_bias(study(allowed * 1.001))
+
+
+def test_core_gm_against_the_device_operating_point(tmp_path):
+    """gm from the core's 5.8 GHz .ac against the sum of the fingers' gm op-variables in the bias study's .op,
+    at the current that study gives per side at tt."""
+    import bias_study
+
+    design = lna.load()
+    found = bias_study.currents(design.bias, design.fingers, design.finger_w, runs=tmp_path / "study")["tt"]
+    small = size.core_figures(design.fingers, design.replica_fingers, CORNERS["tt"], found["side_a"], tmp_path / "core")
+    assert small["gm"] == pytest.approx(found["gm_a"], rel=0.05)
+    assert 0 < small["cgd"] < small["cgg"]

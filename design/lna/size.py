@@ -33,7 +33,7 @@ sys.path.insert(0, str(ROOT))
 from critra import bias as biasing  # noqa: E402
 from critra import lna, rf, spiralmodel, tech  # noqa: E402
 from critra.inductance import Geometry, total_inductance  # noqa: E402
-from critra.lna import Cap, Design  # noqa: E402
+from critra.lna import Design  # noqa: E402
 from critra.primitive import ParameterError  # noqa: E402
 
 import bias_study  # noqa: E402
