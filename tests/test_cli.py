@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from critra import checks, cli, readback, tech
+from critra import checks, cli, readback, sizes, tech
 from critra.spiral import Spiral
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,9 +37,11 @@ def test_capreplica_as_typed_from_an_empty_folder(tmp_path):
     result = run(["cell", "capreplica", "--like", "M1", "--fingers", "16"], cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == ["cn_nmos_w2p8_l0p13_nf16_tie_w0p5.gds", "cn_nmos_w2p8_l0p13_nf16_tie_w0p5.spice"]
+    finger = sizes.device("M1").w
+    stem = f"cn_nmos_w{finger:g}_l0p13_nf16_tie_w0p5".replace(".", "p")
+    assert written == [f"{stem}.gds", f"{stem}.spice"]
     measured = readback.mosfet(readback.read_gds(tmp_path / written[0]))
-    assert (measured["fingers"], measured["w"]) == (16, 2.8)
+    assert (measured["fingers"], measured["w"]) == (16, finger)
 
 
 def test_capreplica_takes_m1_from_the_sizes_file(tmp_path):

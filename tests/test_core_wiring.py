@@ -106,7 +106,8 @@ def test_core_is_built_when_missing_or_stale(tmp_path, capsys):
     gds = wiring.ensure_core(tmp_path)
     assert gds.is_file() and "building" in capsys.readouterr().out
     netlist = tmp_path / "lna_core.spice"
-    netlist.write_text(netlist.read_text().replace("ng=32", "ng=30"))
+    fingers = LnaCore.from_sizes().m1.nf
+    netlist.write_text(netlist.read_text().replace(f"ng={fingers}", f"ng={fingers - 2}"))
     wiring.ensure_core(tmp_path)
     assert "building" in capsys.readouterr().out
     assert netlist.read_text() == LnaCore.from_sizes().to_spice()

@@ -23,7 +23,9 @@ LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 RUNS = ROOT / "build" / "cn_study"
 
 # how the devices are written: as drawn, with the model's pre_layout=0, and one device a finger
-VARIANTS = ("pre_layout=1", "pre_layout=0", "pre_layout=0 split")
+# The first three take the kit's plain form, whose overlap and fringe critra.overlap estimates by hand. The
+# last is the LNA's own: one rfmode=1 instance per finger, whose Cgd is 10 to 15 % above the plain card's.
+VARIANTS = ("pre_layout=1", "pre_layout=0", "pre_layout=0 split", "rf fingers")
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 GATE = re.compile(r"^\.param[ \t]+vg[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
@@ -51,6 +53,9 @@ def corners(path: Path = LIMITS) -> list[dict]:
 
 def cell_netlist(cn_fingers: int, variant: str) -> str:
     text = dataclasses.replace(LnaCore.from_sizes(), cn_fingers=cn_fingers).to_spice()
+    if variant == "rf fingers":
+        return rf_fingers(text)
+    text = text.replace(" rfmode=1", "")
     if variant == "pre_layout=1":
         return text
 
@@ -67,6 +72,25 @@ def cell_netlist(cn_fingers: int, variant: str) -> str:
                 line = re.sub(r"\bng=\d+\b", f"ng=1 m={fingers}", line)
             line += " pre_layout=0"
         lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def rf_fingers(text: str) -> str:
+    """The core with every device written one rfmode=1 instance per finger, as the LNA's netlist has it."""
+    lines = []
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            lines.append(line)
+            continue
+        found = re.search(r"\bw=([0-9.]+)u\b.*\bng=(\d+)\b", line)
+        if not found:
+            raise StudyError(f"cannot split the device line {line!r}")
+        fingers = int(found.group(2))
+        finger = float(found.group(1)) / fingers
+        head = re.sub(r"\bw=[0-9.]+u\b", f"w={finger:g}u", line.replace(" rfmode=1", ""))
+        head = re.sub(r"\bng=\d+\b", "ng=1", head)
+        name, rest = head.split(" ", 1)
+        lines += [f"{name}_{index} {rest} rfmode=1 pre_layout=0" for index in range(fingers)]
     return "\n".join(lines) + "\n"
 
 

@@ -6,9 +6,9 @@ Xdut ga gb da db sa sb VSS lna_core
 Xdutb ga2 gb2 da2 db2 sa2 sb2 VSS lna_core
 
 * Gate voltage for 1.9 mA per side at tt (the LNA's reference gives 1.888 mA there),
-* held at every corner. With 10 replica fingers on 20 of M1 the ratio is 1.003 to
-* 1.005 in every device form at 0.634 V, with
-*   python3 design/lna/cn_study.py --fingers 10 10 --vg 0.56 0.6 0.634
+* held at every corner. With 10 replica fingers on 20 of M1 the ratio at 0.634 V is
+* 1.005 finger by finger in the RF form and 0.996 to 1.035 in the plain forms, with
+*   python3 design/lna/cn_study.py --fingers 10 10 --vg 0.5 0.634
 .param vg = 0.634
 
 * bias, gates at AC ground
