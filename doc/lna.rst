@@ -1,0 +1,499 @@
+LNA on the schematic
+====================
+
+The LNA is a pseudo-differential common-source stage for 5.8 GHz, with one ``sg13_lv_nmos`` per side and no cascode. The Cgd of each side is cancelled by a replica capacitor from its gate to the other side's drain (CNa from ga to db, CNb from gb to da). Each input is matched to 50 ohm by its gate spiral together with the shared degeneration spiral Ls, and the two drains share the centre-tapped tank Ld, with a series capacitor to each output. This page gives the sizes that the sizing chose and the figures of the schematic at the four locked corners. The LNA has no layout yet, so no figure here comes from an extracted netlist.
+
+Circuit
+-------
+
+The signal path of side a runs from inp through the DC block Cina and the gate spiral Lga to the gate ga of M1a. The source sa sits on one end of Ls and the drain da on one end of Ld, and Couta carries da to outp. Side b is the mirror image. The centre tap of Ls goes to VSS through Rcs and that of Ld to VDD through Rcd. The differential current does not flow in the taps, so the two resistors damp the common mode alone. Cbyp with Rbyp in series is the on-chip supply bypass from VDD to VSS, and Rbyp damps it against the inductance of a supply lead. The gates take their DC voltage from the bias block through the feed resistors XRfa and XRfb.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - notes
+   * - inp, inn
+     - in
+     - 100 ohm differential, DC blocked on chip
+   * - outp, outn
+     - out
+     - 100 ohm differential, DC blocked on chip
+   * - VDD
+     - supply
+     - 1.2 V, 1.08 to 1.32 V over the corners, 0.7 V in the stretch rows
+   * - VSS
+     - ground
+     - one net
+
+The sizes are those of ``design/lna/sizes.toml``. The values are nominal at typical, as ``Cap.value`` and ``Res.value`` in ``critra/lna.py`` compute them from the kit's sheet figures. ``tests/test_size.py`` holds both against the kit's models within 2 % (``test_rppd_value_against_the_kit_model``, ``test_cmim_value_against_the_kit_model``).
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - instance
+     - kit device
+     - size
+     - value
+   * - M1a, M1b
+     - ``sg13_lv_nmos``
+     - 20 fingers of 2.5 um, L 0.13 um, 50 um per side
+     -
+   * - CNa, CNb
+     - ``sg13_lv_nmos``, drain and source joined
+     - 10 fingers of 2.5 um, L 0.13 um
+     -
+   * - XLga, XLgb
+     - ``inductor``
+     - see the spiral table
+     -
+   * - XLs, XLd
+     - ``inductor3``
+     - see the spiral table
+     -
+   * - Cina, Cinb
+     - ``cap_cmim``
+     - two units of 48.27 x 48.27 um each
+     - 7.01 pF
+   * - Couta, Coutb
+     - ``cap_cmim``
+     - 11.39 x 11.39 um
+     - 196 fF
+   * - Rcs
+     - ``rppd``
+     - w 10 um, l 0.5 um
+     - 20.0 ohm
+   * - Rcd
+     - ``rppd``
+     - w 10 um, l 0.885 um
+     - 30.0 ohm
+   * - Cbyp
+     - ``cap_cmim``
+     - six units of 55.725 x 55.725 um
+     - 28.0 pF
+   * - Rbyp
+     - ``rppd``
+     - w 60 um, l 0.885 um
+     - 5.0 ohm
+   * - XRfa, XRfb
+     - ``rppd``
+     - w 0.5 um, l 10 um
+     - 5.28 kohm
+   * - bias block
+     - ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd``
+     - the ``[bias]`` table
+     - see "Gate bias of the input pair"
+
+The core cell ``lna_core`` holds M1a, M1b and the replicas in ABBA order with two dummy fingers at each end. The sizing tunes only the three spirals, Cin and Cout. Rcs, Rcd, Cbyp and Rbyp keep their first values from the plan.
+
+All spirals are octagons on TopMetal2 with 3 um space. L, Q and the first self-resonance are given for the drive each spiral sees in the LNA, as ``design/lna/size.py --write`` printed them.
+
+.. list-table:: Spirals (``design/lna/size.py --write``)
+   :header-rows: 1
+
+   * - spiral
+     - turns
+     - width (um)
+     - od (um)
+     - drive
+     - L at 5.8 GHz (nH)
+     - Q at 5.8 GHz
+     - first self-resonance (GHz)
+   * - Lga, Lgb
+     - 2
+     - 8
+     - 233.2
+     - single-ended
+     - 8.43
+     - 6.5
+     - 8.49
+   * - Ls
+     - 1, tapped
+     - 10
+     - 174.7
+     - differential
+     - 1.04
+     - 14.5
+     - 38.61
+   * - Ld
+     - 2, tapped
+     - 8
+     - 225.5
+     - differential
+     - 6.11
+     - 12.5
+     - 10.55
+
+Transistor form in the schematic
+--------------------------------
+
+Every bench simulates M1 and the replicas one RF-form instance per finger with ``pre_layout=0`` ("Transistor forms and the core's wiring"). In the schematic each of them is an xschem instance array of the kit's ``sg13_lv_nmos`` symbol (``M1a[19:0]``, ``CNa[9:0]``), so xschem writes one instance per finger. The kit's symbol writes neither ``rfmode`` nor ``pre_layout``, so each array carries a ``format`` of its own that adds them::
+
+    format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode pre_layout=@pre_layout"
+
+The instance sets ``rfmode=1`` and ``pre_layout=0``. LVS will still match the drawn device. It merges parallel devices before it compares them, compares the summed W and L and never compares ``rfmode``, so 20 instances of 2.5 um match one drawn device of 20 fingers per side. The third review round checked this (Design review, "Third round").
+
+The core cell's own schematic writes ``rfmode=1`` as well, so signoff simulates the extracted fingers of ``lna_core`` in the RF form, as the LNA's benches do. The replica row of the core then reads:
+
+.. list-table:: cn_ratio of 10 replica fingers on 20 of M1 (locked row 0.9 to 1.1)
+   :header-rows: 1
+
+   * - netlist
+     - cn_ratio over the four corners
+     - run
+   * - extracted core, RF form
+     - 0.968 to 0.981
+     - ``signoff run signoff/primitives.toml``, spec table
+   * - schematic, every device form, 0.634 V on the gates
+     - 1.003 to 1.005
+     - ``python3 design/lna/cn_study.py --fingers 10 10 --vg 0.56 0.6 0.634``
+
+Bias
+----
+
+The gates are biased by the threshold-referenced reference of "Gate bias of the input pair", chosen because the gm of M1 spreads little over the corners with it. The sizing starts from the currents it gives with M1 at 20 fingers:
+
+.. list-table:: Bias per corner (``design/lna/size.py --write``, from the bias study)
+   :header-rows: 1
+
+   * - corner
+     - per side (mA)
+     - gm per side (mS)
+     - supply (mA)
+     - power (mW)
+   * - tt
+     - 1.888
+     - 15.49
+     - 3.949
+     - 4.738
+   * - slow_hot
+     - 2.018
+     - 14.89
+     - 4.202
+     - 4.538
+   * - fast_cold
+     - 1.579
+     - 14.80
+     - 3.338
+     - 4.406
+   * - fast_hot
+     - 1.959
+     - 14.86
+     - 4.088
+     - 5.397
+
+The power limit of 6 mW binds at fast_hot, where 1.32 V allows 4.545 mA. We keep 10 % of that for Monte Carlo and extraction, which leaves 4.091 mA. The reference draws 4.088 mA there, and that sets 3.949 mA at tt, reference branch included. The sizing stops with an error if the bias draws more than the margin allows at fast_hot. The whole cell draws within 1 % of the study's supply current at every corner (see the figures below), and 5.37 mW at fast_hot, 10.5 % under the limit.
+
+Sizing
+------
+
+``design/lna/size.py`` sizes the stage in two passes.
+
+The sweep takes M1 from 40 to 120 um per side. At each width it reads one side's Cgg, Cgd, gm and Cdd at tt from an .op and a 5.8 GHz .ac of the pair with its replicas, and sets first values of the three spirals and of Cin and Cout from design equations. It then tunes the outer diameters of Lg, Ls and Ld and the values of Cin and Cout on the whole cell in ngspice at tt and slow_hot. The tuning runs Nelder-Mead on all five values, then on the output pair and the input three in turn, because the neutralised stage is nearly unilateral. Its cost is the least gain over the corners plus 2 per dB of S11 above -13 dB and 0.5 per dB of S22 above -10 dB. The S11 aim leaves room for extraction and mismatch. In the sweep the bias is an ideal current into the mirror device, set at each corner to the current per side that the reference gives there, and the core's wiring is the extracted include scaled to the finger count.
+
+The refinement tunes the chosen width again at all four corners, with the cell's own reference, the core's wiring extracted at that width and the couplings of the spiral floorplan.
+
+The noise figure is the sizing's own .noise, because the noise bench is not built yet. The deck drives the LNA from a 100 ohm differential source (two 50 ohm resistors) into noiseless 50 ohm loads. ngspice holds the source resistors at the corner's temperature, while NF is defined with the source at 290 K. So the sizing runs .noise with and without the source's noise, scales the source's share of the output noise to 290 K and takes the worst NF over 5.6 to 6.0 GHz. Giving the source resistors their own ``temp=`` does not do this in ngspice 45. In a one-off run that is not kept, a matched 6.02 dB pad at 290 K read 5.73 dB with ``temp=`` and 6.02 dB with the two runs. ``tests/test_size.py::test_noise_figure_of_a_matched_pad`` holds the pad's NF at tt and slow_hot within 0.02 dB of 1 + (L - 1) T / 290 K.
+
+Width sweep
+-----------
+
+The sweep ran at the bias's currents, 1.888 mA per side at tt and 2.018 mA at slow_hot. Both tables are from ``design/lna/size.py --write``. The core's figures are for one side at tt. Each spiral's L is taken at 5.8 GHz as it is driven in the LNA (Lg single-ended, Ls and Ld differential).
+
+.. list-table:: Core and spirals over width
+   :header-rows: 1
+
+   * - W (um)
+     - fingers
+     - Cgg (fF)
+     - Cgd (fF)
+     - gm (mS)
+     - Cdd (fF)
+     - Lg (nH)
+     - Ls (nH)
+     - Ld (nH)
+     - self-resonance Lg / Ls / Ld (GHz)
+   * - 40
+     - 16
+     - 61.8
+     - 23.7
+     - 14.35
+     - 46.9
+     - 9.82
+     - 1.33
+     - 7.19
+     - 8.1 / 31.7 / 9.8
+   * - 50
+     - 20
+     - 77.5
+     - 28.4
+     - 15.54
+     - 58.6
+     - 8.09
+     - 0.95
+     - 6.52
+     - 8.6 / 41.3 / 10.2
+   * - 60
+     - 24
+     - 90.4
+     - 32.9
+     - 16.53
+     - 70.3
+     - 7.03
+     - 1.21
+     - 6.07
+     - 9.1 / 34.2 / 10.9
+   * - 70
+     - 28
+     - 105.5
+     - 37.3
+     - 17.37
+     - 82.1
+     - 6.18
+     - 1.10
+     - 5.42
+     - 9.6 / 36.8 / 11.5
+   * - 90
+     - 36
+     - 128.3
+     - 45.7
+     - 18.77
+     - 105.5
+     - 5.18
+     - 1.29
+     - 4.58
+     - 10.4 / 32.5 / 12.7
+   * - 120
+     - 48
+     - 171.3
+     - 57.7
+     - 20.48
+     - 140.7
+     - 4.49
+     - 1.60
+     - 3.91
+     - 10.9 / 27.5 / 14.0
+
+.. list-table:: Figures over width, tuned at tt and slow_hot
+   :header-rows: 1
+
+   * - W (um)
+     - S21 tt (dB)
+     - S21 slow_hot (dB)
+     - S11 tt (dB)
+     - S11 slow_hot (dB)
+     - NF tt (dB)
+     - NF slow_hot (dB)
+   * - 40
+     - 15.22
+     - 14.18
+     - -14.23
+     - -14.66
+     - 3.10
+     - 3.63
+   * - 50
+     - 15.65
+     - 14.68
+     - -13.06
+     - -13.89
+     - 2.80
+     - 3.30
+   * - 60
+     - 15.15
+     - 14.26
+     - -13.68
+     - -13.98
+     - 2.59
+     - 3.07
+   * - 70
+     - 14.92
+     - 14.08
+     - -13.01
+     - -13.33
+     - 2.44
+     - 2.90
+   * - 90
+     - 13.70
+     - 12.93
+     - -13.00
+     - -13.50
+     - 2.30
+     - 2.74
+   * - 120
+     - 11.99
+     - 11.28
+     - -9.59
+     - -10.00
+     - 2.04
+     - 2.43
+
+The sizing takes the width with the most gain at slow_hot among those that meet S11 (-10 dB) and NF (4.5 dB) at tt and slow_hot. 120 um misses S11 at tt, and of the rest 50 um has the most gain at slow_hot, 14.68 dB. Gain is the tightest row, while NF keeps more than 1 dB in hand at every width, so at slow_hot we give up the 0.56 dB of NF that 90 um would save for 1.75 dB of gain.
+
+The plan's reference calculation gave 11.6, 10.4 and 8.9 dB at slow_hot at 50, 70 and 90 um, and 5.2 dB at 120 um. It held a constant 1.45 mA per side with an ideal CN and an ideal output match. Our sweep gives 14.68, 14.08, 12.93 and 11.28 dB at those widths, with the replicas as devices, Rcs, Rcd and the output match in place, but at the bias's currents (1.6 to 2.0 mA per side over the corners, 2.02 mA at slow_hot). Above 50 um the gain falls with width in both. An earlier exploration swept at a constant 1.45 mA per side but was not kept, so we have no figures of our own at the plan's current, and the gap between the two cannot be split into current and the rest.
+
+Floorplan
+---------
+
+The spirals are placed as in "LNA spiral floorplan", except that Ld sits 200 um from the gate spirals (``DRAIN_CLEARANCE`` in ``design/lna/size.py``). The first refinement had Ld at the default 10 um, where it coupled to both gate spirals with k 0.022 and the mirror image turned that into differential feedback. That run, which is not kept, gave S12 of -17.8 dB and S22 of -1.6 dB at tt. At 200 um k falls to 0.003, at the cost of a ring of 646.40 x 952.09 um (0.615 mm2 inside it).
+
+.. list-table:: Couplings of the LNA's spirals as placed (``design/lna/size.py --write``)
+   :header-rows: 1
+
+   * - pair
+     - M (pH)
+     - k
+   * - Lga, Lgb
+     - 41.35
+     - 0.00877
+   * - Lga, Ls
+     - -21.91
+     - -0.00985
+   * - Ls, Lgb
+     - 21.91
+     - 0.00985
+   * - Lga, Ld
+     - -13.62
+     - -0.00297
+   * - Ld, Lgb
+     - 13.62
+     - 0.00297
+   * - Ld, Ls
+     - -1.35
+     - -0.00062
+
+The spirals' centres are Lga (-179.6, 0), Lgb (179.6, 0), Ls (0, -244.11) and Ld (0, 453.88) um, each 25 um from the ring. The sizing writes the floorplan and the couplings include, and the sp bench includes the couplings with the core's wiring.
+
+Figures at every corner
+-----------------------
+
+The table is the refined design on the schematic, with the cell's own reference, the extracted core's wiring and the spiral couplings. Gain is Sdd21 at 5.8 GHz, the S-parameters are the worst over 5.6 to 6.0 GHz, and the imbalance is the difference of \|S31\| and \|S41\| at 5.8 GHz with inp driven alone.
+
+.. list-table:: The schematic at the locked corners
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - S11 (dB)
+     - S12 (dB)
+     - S22 (dB)
+     - imbalance (dB)
+     - supply (mA)
+     - power (mW)
+     - NF (dB)
+   * - limit
+     - at least 10
+     - at most -10
+     - at most -25 at tt
+     - at most -10, stretch
+     - at most 0.5, stretch
+     -
+     - at most 6
+     - at most 4.5
+   * - tt
+     - 15.24
+     - -12.62
+     - -38.98
+     - -8.44
+     - 1.93
+     - 3.948
+     - 4.74
+     - 2.84
+   * - slow_hot
+     - 14.22
+     - -12.74
+     - -40.03
+     - -6.85
+     - 2.30
+     - 4.240
+     - 4.58
+     - 3.33
+   * - fast_cold
+     - 15.63
+     - -12.71
+     - -37.58
+     - -6.87
+     - 1.58
+     - 3.307
+     - 4.36
+     - 2.29
+   * - fast_hot
+     - 14.62
+     - -12.89
+     - -39.05
+     - -8.70
+     - 1.76
+     - 4.070
+     - 5.37
+     - 3.45
+
+Gain, S11, S12, S22 and imbalance are from ``signoff sim signoff/lna.toml sp --schematic --samples 0``, supply and power from ``signoff sim signoff/lna.toml op --schematic --samples 0``, and NF from ``design/lna/size.py --write``. The sizing's own runs of the same design print the same S-parameters and supply current to the digits they show. In the 40 fixed-seed Monte Carlo samples of ``signoff run signoff/lna.toml`` at tt, S12 is at worst -38.80 dB (sample 15) and the imbalance 1.95 dB (sample 14).
+
+.. list-table:: At a 0.7 V supply, stretch (``signoff sim signoff/lna.toml sp --schematic --samples 0``)
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - S11 (dB)
+   * - tt
+     - 12.58
+     - -11.63
+   * - slow_hot
+     - 10.77
+     - -11.15
+   * - fast_cold
+     - 14.09
+     - -9.98
+   * - fast_hot
+     - 12.91
+     - -11.82
+
+The 0.7 V runs keep the bias sized for 1.2 V.
+
+What is missing
+---------------
+
+``signoff run signoff/lna.toml`` meets gain, S11, power and the 0.7 V gain, and S12 at tt, in 40 samples at tt and at every corner, all on the schematic. Every other row is missed or not measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - status
+     - reason
+   * - s22 (stretch)
+     - missed, -6.85 dB at slow_hot
+     - The series Cout and the shunt Ld match the middle of the band only, and the tuning weighs S22 below gain.
+   * - imbalance (stretch)
+     - missed, 1.95 dB in 40 samples at tt
+     - With inp driven alone half of the drive is common mode, and the pseudo-differential stage has no tail to reject it.
+   * - low_voltage_s11 (stretch)
+     - missed, -9.98 dB at fast_cold at 0.7 V
+     - The bias was not set for 0.7 V (Design review, finding 19).
+   * - nf, low_voltage_nf (stretch)
+     - not measured
+     - The noise bench is not built. The sizing's .noise gives 2.29 to 3.45 dB at 1.2 V.
+   * - k, k_mismatch, mu, k_common
+     - not measured
+     - The wide bench is not built, so stability is not shown at any corner.
+   * - sp_vs_ac
+     - not measured
+     - The spac bench is not built.
+   * - iip3 (stretch)
+     - not measured
+     - The two-tone bench is not built.
+   * - area (stretch)
+     - not measured
+     - There is no layout. The spiral floorplan alone takes 0.615 mm2 inside its ring, against a goal of 0.4 mm2 for the whole LNA.
+
+The LNA is not laid out, so signoff's drc, lvs and pex of ``lna`` have nothing to judge, and no row is met on an extracted netlist. The verdict can therefore be no better than open. ``signoff/pending`` lists each of these with its key.
+
+Running it again
+----------------
+
+The sizing takes about 20 minutes on three cores. Without ``--write`` it prints the bias and the sweep and changes no committed file. After it, the schematic must be written again::
+
+    PDK=ihp-sg13g2 build/venv/bin/python design/lna/size.py --write
+    PDK=ihp-sg13g2 build/venv/bin/python design/lna/schematic.py --netlist build/lna
+
+``make lna`` netlists the schematic, extracts the core's wiring, prints the op and sp figures at tt and writes ``build/lna/lna.s4p`` and the plot ``build/lna/lna.png``. ``make lna-signoff`` runs ``signoff run signoff/lna.toml``. The figures at every corner come from ``signoff sim signoff/lna.toml sp --schematic --samples 0`` and the same for ``op``, after ``make lna-views``.

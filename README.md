@@ -128,7 +128,7 @@ The LNA's benches are plain ngspice decks that `signoff/lna.toml` lists:
 | op | `design/lna/op.sp` | `power_mw` (supply current times VDD, bias included) and `supply_ma` |
 | sp | `design/lna/sp.sp`, with `python3 -m critra.rf sp` after it | `s11_max_db`, `s12_max_db` and `s22_max_db` (worst over 5.6 to 6.0 GHz), `sdd21_db` at 5.8 GHz and `imbalance_db` |
 
-The sp bench runs four 50 ohm ports and `critra.rf` converts its S-parameters to mixed mode with scikit-rf. A figure in dB never goes below -100 dB, so a shorted or open output prints a finite number. Both benches include the extracted core's wiring (`build/lna/core_wiring.spice`, written by `make lna-views`) and the spiral couplings. Neither include is ever part of the schematic netlist, because the kit's LVS reader rejects coupling lines and the extraction brings its own wiring.
+The sp bench runs four 50 ohm ports and `critra.rf` converts its S-parameters to mixed mode with scikit-rf. A figure in dB never goes below -100 dB, so a shorted or open output prints a finite number. The sp bench includes the extracted core's wiring (`build/lna/core_wiring.spice`, written by `make lna-views`) and the spiral couplings, which the op bench does not need at DC. Neither include is ever part of the schematic netlist, because the kit's LVS reader rejects coupling lines and the extraction brings its own wiring.
 
 `make lna` netlists the schematic, extracts the core's wiring, prints the op and sp figures at tt on the schematic, and writes `build/lna/lna.s4p` and a plot `build/lna/lna.png` (Sdd11 on a Smith chart, Sdd21 and Sdd12 against frequency). `make lna-signoff` runs `signoff run signoff/lna.toml`. The datasheet figures at every corner are in "LNA on the schematic" (`doc/lna.rst`).
 
@@ -144,7 +144,7 @@ The sp bench runs four 50 ohm ports and `critra.rf` converts its S-parameters to
 | `tests/` | pytest modules, one for each primitive |
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | the planted-fault patches |
-| `doc/` | reports (no datasheets yet) |
+| `doc/` | reports, and the start of the LNA's datasheet ("LNA on the schematic") |
 | `tools/` | scripts run by hand and not in CI, such as the random spiral draw `random_spirals.py` |
 | `build/` | everything generated, never committed |
 
