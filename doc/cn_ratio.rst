@@ -3,6 +3,8 @@ Replica sizing for neutralisation
 
 The core cell ``lna_core`` holds the input pair M1a and M1b (``sg13_lv_nmos``, 32 fingers of 2.8 um at 0.13 um) and two replica capacitors. CNa has its joined drain and source on db and its gate on ga, and CNb mirrors it. Each replica is drawn with the finger geometry of M1 and its own finger count. Neutralisation holds when the replica equals the Cgd of M1, so the locked row ``cn_ratio`` asks for CN over Cgd between 0.9 and 1.1 at every corner, on the extracted netlist.
 
+The study on this page was run on the earlier core, 32 fingers of 2.8 um with 16 replica fingers, at a gate voltage of 0.547 V, in the kit's plain form. The sizing has since set M1 to 20 fingers of 2.5 um with 10 replica fingers, and ``design/lna/core.sp`` now holds both gates at 0.634 V, which gives 1.9 mA per side at tt. There ``python3 design/lna/cn_study.py --fingers 10 10 --vg 0.5 0.634`` gives a ratio of 1.005 at every corner with one ``rfmode=1`` instance per finger (the LNA's form, the study's ``rf fingers`` row) and 0.996 to 1.035 in the three plain forms. On the extracted core, whose schematic now asks for the RF form, ``signoff run signoff/primitives.toml`` gives 0.968 to 0.981 over the four corners.
+
 The replica works because both capacitors are overlap capacitance at the same bias. The gate of a replica sits at the LNA's gate voltage and its diffusion at the supply, exactly like the gate and drain of M1. Below its joined diffusion the replica has no channel, so it sees the overlap and outer fringe on both sides of every finger. M1 in saturation sees them on its drain side only, plus a small channel part. With the same finger width, 16 replica fingers balance 32 fingers of M1, and the ratio tracks oxide thickness, supply and temperature.
 
 Testbench

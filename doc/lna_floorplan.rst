@@ -84,7 +84,7 @@ For example, the sizing calls::
     cells = {"Lga": gate, "Lgb": gate,
              "Ls": {"turns": 1.5, "width": 10, "space": 3, "od": 200, "centertap": True},
              "Ld": {"turns": 1.5, "width": 8, "space": 3, "od": 220, "centertap": True}}
-    floorplan.build(cells, "build/lna", "design/lna/floorplan.toml", "design/lna/spiral_couplings.spice")
+    floorplan.build(cells, "build/lna", "design/lna/floorplan.toml", "design/lna/couplings.spice")
 
 It draws the four spirals into ``build/lna/lna_spirals.gds``, prints the placement, the area and every pair's M and k, and writes the floorplan and the include. Both written files are generated and must not be edited by hand.
 
@@ -203,4 +203,4 @@ The ngspice check runs the same sums on both sides, so it checks the wiring of t
 Open points
 -----------
 
-Each spiral keeps its own ptap bar, 22 um from its outer metal on the side of its ports, so the bar, not the ring, is its nearest tie there. The ring distance is recorded, but which distance goes into ``gap`` in ``models/spirals.toml`` is left to the sizing. The spiral geometries and the core's size are placeholders until the sizing sets them.
+Each spiral keeps its own ptap bar, 22 um from its outer metal on the side of its ports, so the bar, not the ring, is its nearest tie there. The ring distance is recorded, but which distance goes into ``gap`` in ``models/spirals.toml`` is left to the sizing. The spiral geometries above are an example. The LNA's own floorplan is written by ``design/lna/size.py --write`` with the spirals it chose and ``drain_clearance`` set to 200 um, because at the default 10 um Ld coupled into both gate spirals by k 0.022 and S12 rose from -55 to -19.5 dB at tt. Its spirals keep the model's default ``gap`` of 22 um, their own ptap bar. "LNA on the schematic" gives its placements and couplings.

@@ -52,7 +52,7 @@ which builds ``lna_core`` if its GDS is missing or no longer follows the sizes f
 
 The nets come from the core's ports, and the LNA's schematic names its nets after them. The script refuses an extraction it cannot parse, a capacitor on a net that is not a port of the core (an inner node would have no name in the LNA), any element that is neither a device nor a capacitor, and a core without a capacitor. The extracted netlist never takes this include.
 
-Signoff's extraction writes every finger as its own ``sg13_lv_nmos`` with ``w=2.8u l=0.13u``, Magic's junction areas and ``pre_layout=0``. It adds ``rfmode=1`` to a finger when its gate net carries an ``rfmode=1`` device in the schematic. The core's own schematic (``build/cells/lna_core.spice``) has none, so ``signoff/primitives.toml`` simulates the core's fingers in the plain form, while the LNA's extraction will carry ``rfmode=1`` on every finger whose gate is ga or gb.
+Signoff's extraction writes every finger as its own ``sg13_lv_nmos`` with ``w=2.8u l=0.13u``, Magic's junction areas and ``pre_layout=0``. It adds ``rfmode=1`` to a finger when its gate net carries an ``rfmode=1`` device in the schematic. The core's own schematic (``build/cells/lna_core.spice``) now marks its four devices ``rfmode=1``, so ``signoff/primitives.toml`` simulates the core's extracted fingers in the RF form, as the LNA's benches do. The figures on this page were taken before that change, when the core was 32 fingers of 2.8 um and its extraction ran in the plain form.
 
 The table compares the gate capacitance of each side at 5.8 GHz and tt at the bias above. The extracted row is signoff's extraction of the drawn core against the core's schematic in the finger form (``tests/cases/core_rf.toml``), so both sides hold the same devices and only the wiring can differ.
 
