@@ -145,9 +145,12 @@ The core cell's own schematic writes ``rfmode=1`` as well, so signoff simulates 
    * - extracted core, RF form
      - 0.968 to 0.981
      - ``signoff run signoff/primitives.toml``, spec table
-   * - schematic, every device form, 0.634 V on the gates
-     - 1.003 to 1.005
-     - ``python3 design/lna/cn_study.py --fingers 10 10 --vg 0.56 0.6 0.634``
+   * - schematic, one RF-form instance per finger, 0.634 V on the gates
+     - 1.005
+     - ``python3 design/lna/cn_study.py --fingers 10 10 --vg 0.5 0.634``
+   * - schematic, the three plain forms, 0.634 V on the gates
+     - 0.996 to 1.035
+     - the same command
 
 Bias
 ----
