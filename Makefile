@@ -50,7 +50,7 @@ cells: $(INSTALLED)
 
 # the LNA's schematic netlist and the extracted core's wiring, which only its benches include
 lna-views: cells
-	$(VENV_PATH) $(PYTHON) design/lna/schematic.py --netlist build/lna
+	$(VENV_PATH) $(PYTHON) design/lna/schematic.py --check --netlist build/lna
 	$(VENV_PATH) $(PYTHON) design/lna/wiring.py
 
 # the LNA's figures at tt on the schematic, with its Touchstone file and plot in build/lna

@@ -11,7 +11,7 @@ make cells
 make test
 ```
 
-`make cells` builds the venv under `build/venv` if it is missing, with critra and its pinned dependencies on Python 3.11, and then builds every parameter file in `cells/` into `build/cells/`, one GDS and one SPICE file per cell. `make test` runs pytest, builds the cells, netlists the LNA schematic and extracts the LNA core's wiring (`make lna-views`), and then runs `signoff run` on each configuration in `CONFIGS` (`signoff/primitives.toml` and `signoff/lna.toml`), with its log in `build/NAME.signoff.log`.
+`make cells` builds the venv under `build/venv` if it is missing, with critra and its pinned dependencies on Python 3.11, and then builds every parameter file in `cells/` into `build/cells/`, one GDS and one SPICE file per cell. `make test` runs pytest, builds the cells, netlists the committed LNA schematic and checks it device by device against the sizes file, extracts the LNA core's wiring (`make lna-views`), and then runs `signoff run` on each configuration in `CONFIGS` (`signoff/primitives.toml` and `signoff/lna.toml`), with its log in `build/NAME.signoff.log`.
 
 Only a last line of `SIGNOFF PASS` from `signoff` means signed off, and `make test` demands it of the primitives. An open or partial verdict counts as a failure there, even though `signoff` itself exits with 0 for both. The LNA has no layout yet, so its rows can only be met on the schematic and its verdict can be no better than `SIGNOFF OPEN`. For the LNA `make test` therefore accepts `SIGNOFF OPEN` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Everything that keeps it open is listed in `signoff/pending`.
 
