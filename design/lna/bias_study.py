@@ -3,12 +3,7 @@
 
 import argparse
 import dataclasses
-import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy
@@ -17,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from critra import bias as biasing  # noqa: E402
-from critra import tech  # noqa: E402
+from critra import ngspice, tech  # noqa: E402
 from critra.primitive import ParameterError  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -42,8 +37,6 @@ WAVE = "wave.txt"
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
 
 class StudyError(RuntimeError):
     pass
@@ -51,25 +44,14 @@ class StudyError(RuntimeError):
 
 def corners(path: Path = LIMITS) -> list[dict]:
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such file") from None
-    found = table.get("corner", [])
-    if not found:
-        raise StudyError(f"{path}: no [[corner]] entries")
-    return found
+        return ngspice.corners(path)
+    except ngspice.SimulationError as error:
+        raise StudyError(str(error)) from None
 
 
 def header(corner: dict, title: str) -> str:
-    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
-    return "\n".join([
-        f"{title} at {corner['name']}",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ]) + "\n"
+    # the study's decks hold no capacitor, so no cap section is loaded
+    return f"{title} at {corner['name']}\n{ngspice.header(corner, ('mos', 'res'))}\n"
 
 
 def pair(m1_fingers: int, finger_w: float) -> list[str]:
@@ -171,28 +153,10 @@ def transient_deck(corner: dict, block: list[str], m1_fingers: int, finger_w: fl
 
 
 def run(folder: Path, text: str, expected: tuple[str, ...]) -> dict[str, float]:
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=600)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{folder}: ngspice did not finish") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if "error" in line.lower()]
-    if done.returncode != 0 or errors:
-        raise StudyError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(errors) or 'no message'}")
-
-    figures = {}
-    for line in done.stdout.splitlines():
-        found = FIGURE.match(line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
+        figures = ngspice.figures(ngspice.run(folder, text))
+    except ngspice.SimulationError as error:
+        raise StudyError(str(error)) from None
     missing = [name for name in expected if name not in figures]
     if missing:
         raise StudyError(f"{folder}: ngspice printed no {', '.join(missing)}")

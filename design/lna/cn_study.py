@@ -4,18 +4,14 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from critra import tech  # noqa: E402
+from critra import ngspice, tech  # noqa: E402
 from critra.core import LnaCore  # noqa: E402
 
 DECK = ROOT / "design" / "lna" / "core.sp"
@@ -27,7 +23,6 @@ RUNS = ROOT / "build" / "cn_study"
 # last is the LNA's own: one rfmode=1 instance per finger, whose Cgd is 10 to 15 % above the plain card's.
 VARIANTS = ("pre_layout=1", "pre_layout=0", "pre_layout=0 split", "rf fingers")
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 GATE = re.compile(r"^\.param[ \t]+vg[ \t]*=[ \t]*(\S+)[ \t]*$", re.MULTILINE)
 
 
@@ -41,14 +36,9 @@ class BiasError(StudyError):
 
 def corners(path: Path = LIMITS) -> list[dict]:
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such file") from None
-    found = table.get("corner", [])
-    if not found:
-        raise StudyError(f"{path}: no [[corner]] entries")
-    return found
+        return ngspice.corners(path)
+    except ngspice.SimulationError as error:
+        raise StudyError(str(error)) from None
 
 
 def cell_netlist(cn_fingers: int, variant: str) -> str:
@@ -94,19 +84,6 @@ def rf_fingers(text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def header(corner: dict) -> str:
-    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
-    process = corner["process"]
-    return "\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-        ".include cell.spice",
-    ]) + "\n"
-
-
 def deck_gate(testbench: str) -> float:
     found = GATE.findall(testbench)
     if not found:
@@ -127,37 +104,19 @@ def with_gate(testbench: str, vg: float) -> str:
 
 def deck(corner: dict, testbench: str | None = None) -> str:
     title, _, body = (testbench if testbench is not None else DECK.read_text()).partition("\n")
-    return f"{title}\n{header(corner)}{body}"
+    return f"{title}\n{ngspice.header(corner)}\n.include cell.spice\n{body}"
 
 
 def run(folder: Path, corner: dict, cell: str, testbench: str | None = None) -> dict:
     """One ngspice run of the core testbench (or of the text given) in its own folder; every figure it printed."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "cell.spice").write_text(cell)
-    (folder / "core.sp").write_text(deck(corner, testbench))
-
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=600)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{folder}: ngspice did not finish") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-
-    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if "error" in line.lower()]
-    if any("under 0.5 mA" in line for line in errors):
-        raise BiasError(f"{folder}: {'; '.join(errors)}")
-    if done.returncode != 0 or errors:
-        raise StudyError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(errors) or 'no message'}")
-
-    figures: dict[str, list[float]] = {}
-    for line in done.stdout.splitlines():
-        found = FIGURE.match(line)
-        if found:
-            figures.setdefault(found.group(1), []).append(float(found.group(2)))
+        figures = ngspice.figures(ngspice.run(folder, deck(corner, testbench), "core.sp"), every=True)
+    except ngspice.SimulationError as error:
+        if any("under 0.5 mA" in line for line in error.lines):
+            raise BiasError(str(error)) from None
+        raise StudyError(str(error)) from None
     for name, count in (("cn_ratio", 2), ("id_ma", 1), ("cgd_ff", 1), ("cn_ff", 1)):
         if len(figures.get(name, [])) != count:
             raise StudyError(f"{folder}: expected {count} value(s) of {name}, got {figures.get(name, [])}")

@@ -3,12 +3,7 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from critra import overlap, sizes, tech  # noqa: E402
+from critra import ngspice, overlap, sizes, tech  # noqa: E402
 from critra.core import LnaCore  # noqa: E402
 from critra.mosfet import Mosfet  # noqa: E402
 from critra.primitive import ParameterError, um  # noqa: E402
@@ -33,8 +28,6 @@ FORMS = ("plain", "rf", "fingers")
 # gate sweep for the bias, V
 SWEEP = (0.3, 0.9, 0.005)
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
 
 class FormError(RuntimeError):
     pass
@@ -42,25 +35,18 @@ class FormError(RuntimeError):
 
 def corner(name: str = "tt", path: Path = LIMITS) -> dict:
     try:
-        with open(path, "rb") as handle:
-            found = tomllib.load(handle).get("corner", [])
-    except FileNotFoundError:
-        raise FormError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FormError(f"{path}: {error}") from None
+        found = ngspice.corners(path)
+    except ngspice.SimulationError as error:
+        raise FormError(str(error)) from None
     for entry in found:
-        if entry.get("name") == name:
+        if entry["name"] == name:
             return entry
     raise FormError(f"{path}: no corner named {name}")
 
 
 def header(corner: dict) -> str:
-    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
-    return "\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ]) + "\n"
+    # no kit resistor or capacitor in these benches, so the mos section alone
+    return ngspice.header(corner, ("mos",)) + "\n"
 
 
 def device_lines(form: str, device: Mosfet, pre_layout: int, nets: tuple[str, str, str, str],
@@ -93,43 +79,22 @@ def core_netlist(core: LnaCore, pre_layout: int, form: str = "fingers") -> str:
 
 
 def run(folder: Path, deck: str) -> str:
-    """One ngspice run in its own folder with the kit's .spiceinit; its printed output."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        raise FormError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise FormError(f"{folder}: ngspice did not finish") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if "error" in line.lower()]
-    if done.returncode != 0 or errors:
-        raise FormError(f"{folder}: ngspice exit {done.returncode}: {'; '.join(errors) or 'no message'}")
-    return output
+        return ngspice.run(folder, deck, timeout=300)
+    except ngspice.SimulationError as error:
+        raise FormError(str(error)) from None
 
 
 def figures(output: str, names: list[str]) -> dict[str, float]:
     """The 'name = value' lines that a deck printed, every name asked for and each a finite number."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise FormError(f"ngspice printed {line.strip()!r}, which is not a number") from None
-            if not math.isfinite(value):
-                raise FormError(f"ngspice printed {line.strip()!r}, which is not a finite number")
-            found[match.group(1)] = value
+    try:
+        found = ngspice.figures(output)
+    except ngspice.SimulationError as error:
+        raise FormError(str(error)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise FormError(f"ngspice printed no value for {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in names}
 
 
 def gate_voltage(voltages, currents, target: float) -> float:

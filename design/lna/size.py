@@ -18,7 +18,6 @@ import functools
 import dataclasses
 import math
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -31,7 +30,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from critra import bias as biasing  # noqa: E402
-from critra import lna, rf, spiralmodel, tech  # noqa: E402
+from critra import lna, rf, spiralmodel  # noqa: E402
+from critra import ngspice as simulator  # noqa: E402
 from critra.inductance import Geometry, total_inductance  # noqa: E402
 from critra.lna import Design  # noqa: E402
 from critra.primitive import ParameterError  # noqa: E402
@@ -62,46 +62,28 @@ class SizingError(RuntimeError):
 
 
 def corners() -> dict[str, dict]:
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    try:
+        return {corner["name"]: corner for corner in simulator.corners(LIMITS)}
+    except simulator.SimulationError as error:
+        raise SizingError(str(error)) from None
 
 
 def header(corner: dict) -> str:
-    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
-    return "\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ])
+    return simulator.header(corner)
 
 
 def ngspice(folder: Path, deck: str, name: str) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / name).write_text(deck)
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=600)
-    except FileNotFoundError:
-        raise SizingError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / (name + ".log")).write_text(output)
-    if done.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise SizingError(f"{folder / name}: ngspice failed, see {name}.log")
-    return output
+        return simulator.run(folder, deck, name, log=f"{name}.log")
+    except simulator.SimulationError as error:
+        raise SizingError(str(error)) from None
 
 
 def values(output: str) -> dict[str, float]:
-    found = {}
-    for line in output.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    try:
+        return simulator.figures(output)
+    except simulator.SimulationError as error:
+        raise SizingError(str(error)) from None
 
 
 # Spirals

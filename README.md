@@ -121,6 +121,8 @@ PDK=ihp-sg13g2 build/venv/bin/python design/lna/size.py --write
 
 It starts from the bias. `design/lna/bias_study.py` gives the current per side that the cell's reference sets at each locked corner, and the script checks that the supply current at `fast_hot` keeps 10 % of the power limit in hand. It then sweeps the width of M1 from 40 to 120 um per side. At each width it reads the core's small-signal figures at that current, starts the three spirals and the two series capacitors from design equations, and tunes them in ngspice on the whole cell at tt and `slow_hot`, with the spiral models of `models/inductors.lib` and the extracted core's wiring scaled to the width. The table it prints gives S21, S11 and NF at both corners. The width with the most gain at `slow_hot` that meets S11 and NF is then tuned again at all four corners with the cell's own reference, the core's wiring extracted at that width (`design/lna/wiring.py`) and the couplings of the spiral floorplan. `--write` writes the sizes, the LNA's spirals into `models/spirals.toml` and `models/inductors.lib`, the floorplan `design/lna/floorplan.toml` and the couplings include `design/lna/couplings.spice`. The whole run takes about 20 minutes on three cores. After it, the schematic is written again with `design/lna/schematic.py --netlist build/lna`.
 
+The scripts under `design/lna/` run ngspice through `critra.ngspice`. It reads the locked corners from `signoff/lna.limits.toml`, writes a corner's model sections (typ where the corner names no res or cap section), and runs each deck in its own folder with the kit's `.spiceinit`, `PDK=ihp-sg13g2` and one thread. A run fails on a non-zero exit, on a time-out and on any line that holds the word error, wherever it stands in the line. A printed line `name = value` is a figure, and a name printed twice keeps its last value. A value that is a word (`gain = abc`) is passed over, but one that starts like a number and does not read as a finite number (`gain = 1.5.2`, `gain = nan`) fails the run.
+
 The LNA's benches are plain ngspice decks that `signoff/lna.toml` lists:
 
 | bench | deck | prints |
@@ -136,7 +138,7 @@ The sp bench runs four 50 ohm ports and `critra.rf` converts its S-parameters to
 
 | folder | contents |
 |---|---|
-| `critra/` | the package: primitives, bulk ties and rings, spirals and their models, read-back, own checks, the own extraction of spiral cells, the hand estimates of cn_ratio and W_opt, the LNA's gate bias, and the command line |
+| `critra/` | the package: primitives, bulk ties and rings, spirals and their models, read-back, own checks, the own extraction of spiral cells, the hand estimates of cn_ratio and W_opt, the LNA's gate bias, the ngspice runner of the design scripts, and the command line |
 | `cells/` | one parameter file for each signed-off primitive instance |
 | `models/` | `inductors.lib`, the spiral subcircuits for ngspice, written by `python -m critra.spiralmodel`, and `spirals.toml`, the spirals it holds besides the cells |
 | `design/lna/` | the LNA sizes (`sizes.toml`) and their generator `size.py`, the bias study `bias_study.py`, the floorplan (`floorplan.toml`) and the couplings include (`couplings.spice`) that the sizing writes, the schematic `lna.sch` and its writer `schematic.py`, the benches `op.sp` and `sp.sp`, the core testbench `core.sp`, the replica study `cn_study.py`, the gate impedance of M1 in the kit's three transistor forms (`forms.py`) and `wiring.py`, which writes the extracted core's wiring as an include for the schematic's benches ("Transistor forms and the core's wiring", in `doc/`) |
