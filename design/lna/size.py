@@ -29,6 +29,9 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+# the bias study beside this script, also when size.py is loaded as a module
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
 from critra import bias as biasing  # noqa: E402
 from critra import lna, rf, spiralmodel  # noqa: E402
 from critra import ngspice as simulator  # noqa: E402
