@@ -15,12 +15,9 @@ from .spiral import Spiral
 
 PORTS = ("inp", "inn", "outp", "outn", "VDD", "VSS")
 
-# cap_cmim and rppd as the kit's models compute them at typical (cornerCAP.lib, resistors_mod.lib)
+# cap_cmim as the kit computes it at typical (cornerCAP.lib); rppd values come from critra.bias.rppd()
 CMIM_AREA = 1.5e-15  # F/um2
 CMIM_EDGE = 40e-18  # F/um
-RPPD_SHEET = 260.0  # ohm/sq
-RPPD_END = 35e-6  # ohm m, at each end
-RPPD_DW = 0.006  # um
 
 
 @dataclasses.dataclass(frozen=True)
@@ -50,8 +47,9 @@ class Res:
 
     @property
     def value(self) -> float:
-        width = self.w + RPPD_DW
-        return RPPD_SHEET * self.l / width + 2 * RPPD_END / (self.w * 1e-6)
+        from .bias import rppd
+
+        return rppd().ohms(self.w, self.l)
 
     def line(self, name: str, first: str, second: str, body: str = "VSS") -> str:
         return f"X{name} {first} {second} {body} rppd w={self.w:g}u l={self.l:g}u m=1 b={self.b}"
@@ -59,12 +57,14 @@ class Res:
 
 def rppd_for(value: float, w: float) -> Res:
     """The rppd of width w (um) closest to value ohm, its length on the kit's 5 nm grid."""
-    body = value - 2 * RPPD_END / (w * 1e-6)
-    if body <= 0:
+    from .bias import rppd
+
+    kit = rppd()
+    if value <= 2 * kit.end / w:
         raise ParameterError(f"rppd of {value:g} ohm: w {w:g} um leaves no body past its two heads; take it narrower")
-    length = round(body / RPPD_SHEET * (w + RPPD_DW) / 0.005) * 0.005
-    if length < 0.5:
-        raise ParameterError(f"rppd of {value:g} ohm at w {w:g} um needs l {length:g} um, under the kit's 0.5 um")
+    length = round(kit.length(value, w) / 0.005) * 0.005
+    if length < kit.min_l:
+        raise ParameterError(f"rppd of {value:g} ohm at w {w:g} um needs l {length:g} um, under the kit's {kit.min_l:g} um")
     return Res(w, round(length, 3))
 
 
