@@ -79,7 +79,7 @@ The sizes are those of ``design/lna/sizes.toml``. The values are nominal at typi
    * - XRfa, XRfb
      - ``rppd``
      - w 0.5 um, l 10 um
-     - 5.28 kohm
+     - 5.22 kohm
    * - bias block
      - ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd``
      - the ``[bias]`` table
