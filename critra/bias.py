@@ -144,13 +144,13 @@ def rppd() -> Rppd:
                 min_w=tech.micron(limits["rppd_minW"]), min_l=tech.micron(limits["rppd_minL"]))
 
 
-def resistor(name: str, plus: str, minus: str, w: float, l: float) -> str:
-    """An rppd line as the kit's xschem symbol writes it, body on VSS."""
+def resistor(name: str, plus: str, minus: str, w: float, l: float, body: str = "VSS") -> str:
+    """An rppd line as the kit's xschem symbol writes it, straight (no bends)."""
     kit = rppd()
     if w < kit.min_w or l < kit.min_l:
         raise ParameterError(f"{name}: rppd of w {w:g} um and l {l:g} um is under the kit's least "
                              f"{kit.min_w:g} x {kit.min_l:g} um")
-    return f"{name} {plus} {minus} VSS rppd w={w:.6g}e-6 l={l:.6g}e-6 m=1 b=0"
+    return f"{name} {plus} {minus} {body} rppd w={w:.6g}e-6 l={l:.6g}e-6 m=1 b=0"
 
 
 def transistor(name: str, drain: str, gate: str, source: str, device: str, w: float, l: float, fingers: int) -> str:

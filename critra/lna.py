@@ -39,11 +39,15 @@ class Cap:
 
 @dataclasses.dataclass(frozen=True)
 class Res:
-    """An rppd of w x l um with b bends."""
+    """A straight rppd of w x l um; b stays 0, because neither the value nor the line models a bend."""
 
     w: float
     l: float
     b: int = 0
+
+    def __post_init__(self):
+        if self.b != 0:
+            raise ParameterError(f"rppd b {self.b!r}: the LNA's resistors are drawn straight (b = 0)")
 
     @property
     def value(self) -> float:
@@ -52,7 +56,9 @@ class Res:
         return rppd().ohms(self.w, self.l)
 
     def line(self, name: str, first: str, second: str, body: str = "VSS") -> str:
-        return f"X{name} {first} {second} {body} rppd w={self.w:g}u l={self.l:g}u m=1 b={self.b}"
+        from .bias import resistor
+
+        return resistor(f"X{name}", first, second, self.w, self.l, body)
 
 
 def rppd_for(value: float, w: float) -> Res:

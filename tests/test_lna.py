@@ -111,3 +111,9 @@ def test_op_bench_power_against_the_bias_branches(tmp_path):
     found = size.values(size.ngspice(folder, deck, "op.sp"))
     assert found["power_mw"] == pytest.approx(corner["vdd"] * found["supply_ma"], rel=1e-5)
     assert found["supply_ma"] == pytest.approx(hand_ma, rel=0.03)
+
+
+def test_bent_rppd_refused():
+    with pytest.raises(ParameterError, match="drawn straight"):
+        lna.Res(1.0, 10.0, 1)
+    assert lna.Res(1.0, 10.0, 0).line("R1", "a", "b").startswith("XR1 a b VSS rppd w=1e-6 l=10e-6 ")

@@ -94,7 +94,7 @@ def test_single_finger_is_an_array_of_one(tmp_path):
 @pytest.mark.parametrize("name, old, new, message", [
     ("M1a[19:0]", "w=2.5u", "w=2.6u", r"XM1a\[19\]: w is 2.6u in the schematic, 2.5u in the writer"),
     ("CNb[9:0]", " rfmode=@rfmode", "", r"XCNb\[9\]: rfmode is missing in the schematic, 1 in the writer"),
-    ("Rcs", "l=0.5u", "l=0.505u", r"XRcs: l is 0.505u in the schematic, 0.5u in the writer"),
+    ("Rcs", "l=0.5e-6", "l=0.505e-6", r"XRcs: l is 0.505e-6 in the schematic, 0.5e-6 in the writer"),
     ("Lgb", "nr_r=@nr_r", "nr_r=@nr_r m=@m", r"XLgb: m is 1 in the schematic, missing in the writer"),
     ("Cbyp[5:0]", "name=Cbyp[5:0]", "name=Cbyp[4:0]", r"XCbyp\[5\]: in the writer's netlist, not in the schematic"),
 ])
@@ -281,10 +281,10 @@ def test_command_writes_netlists_and_checks(tmp_path, capsys):
     assert schematic.main(["--sizes", str(CASE), "-o", str(output), "--netlist", str(tmp_path / "out")]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == f"{tmp_path / 'out' / 'lna.spice'}: 82 devices, as the netlist writer has them"
 
-    output.write_text(edited(output.read_text(), "Rmb", "l=2.815u", "l=2.82u"))
+    output.write_text(edited(output.read_text(), "Rmb", "l=2.815e-6", "l=2.82e-6"))
     assert schematic.main(["--sizes", str(CASE), "-o", str(output), "--check", "--netlist", str(tmp_path / "out")]) == 2
-    assert "XRmb: l is 2.82u in the schematic, 2.815u in the writer" in capsys.readouterr().err
-    assert "l=2.82u" in output.read_text()
+    assert "XRmb: l is 2.82e-6 in the schematic, 2.815e-6 in the writer" in capsys.readouterr().err
+    assert "l=2.82e-6" in output.read_text()
 
 
 def test_command_refuses_sizes_without_the_lna_table(tmp_path, capsys):

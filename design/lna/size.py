@@ -172,7 +172,6 @@ V4 outn 0 dc 0 ac 1 portnum 4 z0 50
 set num_threads=1
 op
 let supply = -i(vdd)
-let side = -i(v3)
 print supply
 sp lin {points} 5.6e9 6.0e9
 wrdata sp.data {names}
