@@ -1,4 +1,4 @@
-"""S-parameters of the LNA's sp bench: ngspice wrdata in, mixed-mode figures, Touchstone and a plot out."""
+"""S-parameters of the LNA's sp and wide benches: ngspice wrdata in, mixed-mode figures, stability, Touchstone and plots out."""
 
 import argparse
 import math
@@ -24,6 +24,16 @@ FREQUENCY_TOLERANCE = 10.0
 FLOOR_DB = -100.0
 
 FIGURES = ("s11_max_db", "sdd21_db", "s12_max_db", "s22_max_db", "imbalance_db")
+
+# wide bench
+WIDE_BAND = (0.5e9, 20e9)
+WIDE_STEP = 25e6
+WIDE_RUNS = ("ideal", "lead")  # wide_ideal.data, wide_lead.data
+STABILITY_FIGURES = ("k_min", "mu_min", "kcc_min")
+CSV_COLUMNS = ("frequency_hz",) + tuple(f"{name}_{run}" for run in WIDE_RUNS for name in ("k", "mu", "kc", "muc"))
+
+# K and mu are clipped to +-1e6 so that every printed figure is finite
+STABILITY_LIMIT = 1e6
 
 # one row of wrdata holds frequency, real and imaginary for each of the 16 S_i_j
 COLUMNS = 3 * len(PORTS) ** 2
@@ -135,6 +145,145 @@ def figures(network: skrf.Network) -> dict[str, float]:
     }
 
 
+def stability(s) -> tuple[np.ndarray, np.ndarray]:
+    """Rollett K and Edwards-Sinsky mu of a two-port array of shape (N, 2, 2)."""
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1:] != (2, 2):
+        raise RfError(f"stability takes an array of two-ports (N, 2, 2), not {s.shape}")
+    if not np.all(np.isfinite(s)):
+        raise RfError("stability of a two-port with a value that is not finite")
+
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    loop = np.abs(s12 * s21)
+    mu_denominator = np.abs(s22 - delta * np.conj(s11)) + loop
+
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+        mu = (1 - np.abs(s11) ** 2) / mu_denominator
+
+    # Where S12 S21 is exactly zero we read +1e6 only if |S11| and |S22| are both below 1, which is
+    # the whole stability test of a unilateral two-port. K's own limit would be +inf also with both
+    # above 1, an unstable network, so every other unilateral case reads -1e6 and fails min = 1.
+    unilateral = np.where((np.abs(s11) < 1) & (np.abs(s22) < 1), STABILITY_LIMIT, -STABILITY_LIMIT)
+    k = np.where(loop == 0, unilateral, np.clip(k, -STABILITY_LIMIT, STABILITY_LIMIT))
+    mu = np.where(mu_denominator == 0, unilateral, np.clip(mu, -STABILITY_LIMIT, STABILITY_LIMIT))
+    return k, mu
+
+
+def wide_band(network: skrf.Network) -> np.ndarray:
+    """The points of 0.5 to 20 GHz, refused unless they reach both ends in steps of at most 25 MHz."""
+    check_single_ended(network)
+    low, high = WIDE_BAND
+    frequency = network.f
+    inside = (frequency >= low - FREQUENCY_TOLERANCE) & (frequency <= high + FREQUENCY_TOLERANCE)
+    band = frequency[inside]
+    if band.size == 0 or band[0] > low + FREQUENCY_TOLERANCE or band[-1] < high - FREQUENCY_TOLERANCE:
+        raise RfError(
+            f"{network.name}: data runs from {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz "
+            f"and does not cover {low / 1e9:g} to {high / 1e9:g} GHz"
+        )
+    steps = np.diff(band)
+    if steps.size and steps.max() > WIDE_STEP + FREQUENCY_TOLERANCE:
+        at = int(np.argmax(steps))
+        raise RfError(
+            f"{network.name}: a step of {steps[at]:.10g} Hz after {band[at] / 1e9:.6g} GHz, "
+            f"more than {WIDE_STEP / 1e6:g} MHz"
+        )
+    return inside
+
+
+def stability_table(network: skrf.Network) -> dict[str, np.ndarray]:
+    """K and mu of the differential (Sdd) and common-mode (Scc) two-ports at every point."""
+    mixed = mixed_mode(network).s
+    k, mu = stability(mixed[:, :2, :2])
+    kc, muc = stability(mixed[:, 2:, 2:])
+    return {"k": k, "mu": mu, "kc": kc, "muc": muc, "kcc": np.minimum(kc, muc)}
+
+
+def wide_figures(networks: dict[str, skrf.Network]) -> tuple[dict[str, float], dict[str, np.ndarray]]:
+    """Least K, mu and kcc over 0.5 to 20 GHz and over the supply runs, with where each was found.
+
+    Returns the figures to print and the table for wide.csv.
+    """
+    runs = list(WIDE_RUNS)
+    bands = {run: wide_band(networks[run]) for run in runs}
+    first = networks[runs[0]].f[bands[runs[0]]]
+    for run in runs[1:]:
+        other = networks[run].f[bands[run]]
+        if other.size != first.size or np.max(np.abs(other - first)) > FREQUENCY_TOLERANCE:
+            raise RfError(
+                f"{networks[run].name} and {networks[runs[0]].name} do not hold the same frequencies "
+                f"({other.size} and {first.size} points from 0.5 to 20 GHz)"
+            )
+
+    tables = {run: {name: values[bands[run]] for name, values in stability_table(networks[run]).items()} for run in runs}
+    gigahertz = first / 1e9
+
+    values = {}
+    for figure in STABILITY_FIGURES:
+        name = figure.removesuffix("_min")
+        least = {}
+        for run in runs:
+            at = int(np.argmin(tables[run][name]))
+            least[run] = (float(tables[run][name][at]), float(gigahertz[at]))
+        # on a tie the first run named is taken
+        worst = min(runs, key=lambda run: least[run][0])
+        values[figure] = least[worst][0]
+        values[f"{figure}_ghz"] = least[worst][1]
+        for run in runs:
+            values[f"{figure}_{run}"] = least[run][0]
+            values[f"{figure}_{run}_ghz"] = least[run][1]
+
+    table = {"frequency_hz": first}
+    for run in runs:
+        for name in ("k", "mu", "kc", "muc"):
+            table[f"{name}_{run}"] = tables[run][name]
+    return values, table
+
+
+def write_csv(table: dict[str, np.ndarray], path) -> Path:
+    path = Path(path)
+    lines = [",".join(CSV_COLUMNS)]
+    for row in zip(*(table[column] for column in CSV_COLUMNS)):
+        lines.append(",".join(f"{value:.10g}" for value in row))
+    try:
+        path.write_text("\n".join(lines) + "\n")
+    except OSError as error:
+        raise RfError(f"{path}: cannot be written ({error})") from None
+    return path
+
+
+def read_csv(path) -> dict[str, np.ndarray]:
+    path = Path(path)
+    if not path.is_file():
+        raise RfError(f"{path}: no such file")
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise RfError(f"{path}: cannot be read ({error})") from None
+    if not lines or tuple(field.strip() for field in lines[0].split(",")) != CSV_COLUMNS:
+        raise RfError(f"{path}: the header is not {','.join(CSV_COLUMNS)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(CSV_COLUMNS):
+            raise RfError(f"{path}, line {number}: {len(fields)} columns, not {len(CSV_COLUMNS)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise RfError(f"{path}, line {number}: a field is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise RfError(f"{path}, line {number}: a value is not finite")
+        rows.append(row)
+    if not rows:
+        raise RfError(f"{path}: holds no data rows")
+
+    data = np.array(rows)
+    return {column: data[:, index] for index, column in enumerate(CSV_COLUMNS)}
+
+
 def write_touchstone(network: skrf.Network, path) -> Path:
     path = Path(path)
     text = network.write_touchstone(return_string=True, skrf_comment=False, form="ri")
@@ -181,8 +330,57 @@ def plot(network: skrf.Network, path) -> Path:
     return path
 
 
+def plot_stability(folders, path) -> Path:
+    """K and mu of both modes from each corner's wide.csv, the corner named by its folder."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = Path(path)
+    corners = [(Path(folder).name, read_csv(Path(folder) / "wide.csv")) for folder in folders]
+    if not corners:
+        raise RfError("no run folder given")
+
+    panels = (("k", "differential K"), ("mu", "differential mu"), ("kc", "common-mode K"), ("muc", "common-mode mu"))
+    styles = {"ideal": "-", "lead": "--"}
+    figure, axes = plt.subplots(2, 2, figsize=(12, 8), sharex=True)
+    for axis, (name, title) in zip(axes.flat, panels):
+        for index, (corner, table) in enumerate(corners):
+            for run in WIDE_RUNS:
+                axis.plot(table["frequency_hz"] / 1e9, table[f"{name}_{run}"], styles[run], color=f"C{index}",
+                          label=f"{corner}, {run} supply")
+        axis.axhline(1, color="black", linewidth=0.8)
+
+        # K runs to several hundred away from the band, and a faulted design can go negative
+        values = np.concatenate([table[f"{name}_{run}"] for _, table in corners for run in WIDE_RUNS])
+        lowest, highest = min(values.min(), 1.0), max(values.max(), 1.0)
+        if lowest <= 0:
+            axis.set_yscale("symlog", linthresh=1)
+        elif highest / lowest > 10:
+            axis.set_yscale("log")
+            axis.set_ylim(lowest / 1.5, highest * 1.5)
+        else:
+            margin = 0.05 * (highest - lowest)
+            axis.set_ylim(lowest - margin, highest + margin)
+        axis.set_title(title)
+        axis.grid(True, which="both", linewidth=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("frequency (GHz)")
+    axes[0][0].legend(fontsize="small")
+
+    figure.tight_layout()
+    try:
+        figure.savefig(path)
+    except OSError as error:
+        raise RfError(f"{path}: cannot be written ({error})") from None
+    finally:
+        plt.close(figure)
+    return path
+
+
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m critra.rf", description="S-parameter figures of the LNA's sp bench")
+    parser = argparse.ArgumentParser(prog="python3 -m critra.rf", description="S-parameter figures of the LNA's sp and wide benches")
     commands = parser.add_subparsers(dest="command", required=True)
 
     sp = commands.add_parser("sp", help="print the sp bench's figures")
@@ -194,10 +392,22 @@ def main(argv=None) -> int:
     drawing.add_argument("-o", "--output", required=True, help="folder for NAME.s4p and NAME.png")
     drawing.add_argument("--name", default="lna", help="file name stem (default lna)")
 
+    wide = commands.add_parser("wide", help="print the wide bench's stability figures and write wide.csv")
+    wide.add_argument("--folder", help="folder with wide_ideal.data and wide_lead.data (default $SIGNOFF_DIR)")
+
+    drawing_stability = commands.add_parser("stability", help="plot K and mu of every corner's wide.csv")
+    drawing_stability.add_argument("--output", required=True, help="PNG file to write")
+    drawing_stability.add_argument("folders", nargs="+", metavar="RUNDIR", help="one wide bench run folder per corner")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "sp":
             return run_sp(arguments.data, arguments.touchstone)
+        if arguments.command == "wide":
+            return run_wide(arguments.folder)
+        if arguments.command == "stability":
+            print(plot_stability(arguments.folders, arguments.output))
+            return 0
         return run_plot(arguments.data, arguments.output, arguments.name)
     except RfError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -218,6 +428,33 @@ def run_sp(data, touchstone) -> int:
     # nothing is printed until every figure exists, so a refused file prints no figure at all
     for name in FIGURES:
         print(f"{name} = {values[name]:.4f}")
+    return 0
+
+
+def run_wide(folder) -> int:
+    if folder is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise RfError("SIGNOFF_DIR is not set and no --folder was given")
+    folder = Path(folder)
+
+    # a refused run must not leave the last run's table behind for the plot
+    stale = folder / "wide.csv"
+    try:
+        stale.unlink(missing_ok=True)
+    except OSError as error:
+        raise RfError(f"{stale}: cannot be removed ({error})") from None
+
+    networks = {run: read_wrdata(folder / f"wide_{run}.data") for run in WIDE_RUNS}
+    values, table = wide_figures(networks)
+    write_csv(table, folder / "wide.csv")
+
+    lines = []
+    for figure in STABILITY_FIGURES:
+        for key in [figure] + [f"{figure}_{run}" for run in WIDE_RUNS]:
+            lines.append(f"{key} = {values[key]:.6f}")
+            lines.append(f"{key}_ghz = {values[key + '_ghz']:.3f}")
+    print("\n".join(lines))
     return 0
 
 
