@@ -18,13 +18,14 @@ V2 inn 0 dc 0 ac 1 portnum 2 z0 50
 V3 outp 0 dc 0 ac 1 portnum 3 z0 50
 V4 outn 0 dc 0 ac 1 portnum 4 z0 50
 
+* 25 MHz steps, so that a narrow dip near a spiral's self-resonance is not stepped over
 .control
 set num_threads=1
-sp lin 391 0.5e9 20e9
+sp lin 781 0.5e9 20e9
 wrdata wide_ideal.data S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 alterparam rshort=1e12
 reset
-sp lin 391 0.5e9 20e9
+sp lin 781 0.5e9 20e9
 wrdata wide_lead.data S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 

@@ -129,8 +129,15 @@ The LNA's benches are plain ngspice decks that `signoff/lna.toml` lists:
 |---|---|---|
 | op | `design/lna/op.sp` | `power_mw` (supply current times VDD, bias included) and `supply_ma` |
 | sp | `design/lna/sp.sp`, with `python3 -m critra.rf sp` after it | `s11_max_db`, `s12_max_db` and `s22_max_db` (worst over 5.6 to 6.0 GHz), `sdd21_db` at 5.8 GHz and `imbalance_db` |
+| wide | `design/lna/wide.sp`, with `python3 -m critra.rf wide` after it | `k_min` and `mu_min` of the differential mode and `kcc_min` (the lesser of common-mode K and mu), each the least over 0.5 to 20 GHz and over two supply runs, with its frequency and each run's least |
 
 The sp bench runs four 50 ohm ports and `critra.rf` converts its S-parameters to mixed mode with scikit-rf. A figure in dB never goes below -100 dB, so a shorted or open output prints a finite number. The sp bench includes the extracted core's wiring (`build/lna/core_wiring.spice`, written by `make lna-views`) and the spiral couplings, which the op bench does not need at DC. Neither include is ever part of the schematic netlist, because the kit's LVS reader rejects coupling lines and the extraction brings its own wiring.
+
+The wide bench runs the same four ports from 0.5 to 20 GHz in 25 MHz steps, once with an ideal supply (`wide_ideal.data`) and once with VDD through a 1 nH lead outside the cell (`wide_lead.data`). K is Rollett's and mu is Edwards and Sinsky's, taken on the port-1 side. Both are printed with six decimals, because mu sits only about 1e-4 above 1 at 0.5 GHz, where the ports are nearly lossless behind the DC blocks. Where S12 S21 is exactly zero, a two-port reads +1e6 if both reflections are below 1 and -1e6 otherwise, so a unilateral case never prints an infinite number and never passes while unstable. The post refuses two files that do not cover 0.5 to 20 GHz, step more than 25 MHz or differ in their frequencies, and then prints nothing. It also writes `wide.csv` (frequency, K, mu, Kc and muc of both runs) into the run folder, and all four corners are plotted on one set of axes with
+
+```
+python3 -m critra.rf stability --output build/lna/stability.png build/signoff/lna.sim.wide/spec/wide/*/
+```
 
 `make lna` netlists the schematic, extracts the core's wiring, prints the op and sp figures at tt on the schematic, and writes `build/lna/lna.s4p` and a plot `build/lna/lna.png` (Sdd11 on a Smith chart, Sdd21 and Sdd12 against frequency). `make lna-signoff` runs `signoff run signoff/lna.toml`. The datasheet figures at every corner are in "LNA on the schematic" (`doc/lna.rst`).
 
