@@ -144,5 +144,5 @@ What is not covered
 
 - Monte Carlo and mismatch are not run. The trim device is small (0.3 um by 1.1 um) and takes 45 % of XMbp3's current at fast_cold, so its mismatch counts there.
 - The loop's stability is seen only through the start-up transients. There is no loop-gain analysis in the study.
-- vbias has no bypass capacitor, so the noise of the mirror device and the feed resistors reaches the gates only through XRfa and XRfb. It is not in any bench yet.
+- vbias has no bypass capacitor, so the noise of the mirror device and the feed resistors reaches the gates only through XRfa and XRfb. The noise bench simulates the whole cell, so its NF holds that noise, but no run splits it out.
 - The study deck has no extraction and no spiral models, only their DC resistance.

@@ -75,7 +75,7 @@ Findings
      - Lg, Ls and Ld are sized with the spiral capacitance from the first schematic on. The gain margin is 13 dB at tt and 12 dB at ``slow_hot``.
      - ``spec:gain`` in ``signoff run signoff/lna.toml``, met on the schematic at every corner with the spirals' own capacitance and substrate branches in their models. The gain is 15.24 dB at tt and 14.22 dB at ``slow_hot``, the worst ("LNA on the schematic"). The extracted netlist waits for the layout (``lna:spec:gain``)
 
-The review's noise, area and CI estimates closed. With 9 to 12 ohm per gate spiral the estimated NF came to 1.3 to 1.7 dB, a mirror-symmetric floorplan was estimated at 0.30 to 0.35 mm2, and the LNA sign-off at 300 to 400 runs of 0.3 to 0.6 s plus 95 s per two-tone transient. The two tones are kept about 10 MHz apart, because at 1 MHz spacing one transient of the review's model took about 16 minutes. These figures come from outside this repository as well, and ``spec:nf``, ``spec:area`` and the CI time of the LNA sign-off will replace them. So far the sizing's own .noise gives 2.29 to 3.45 dB on the schematic, and the spiral floorplan alone takes 0.615 mm2 inside its ring (``design/lna/size.py --write``, "LNA on the schematic").
+The review's noise, area and CI estimates closed. With 9 to 12 ohm per gate spiral the estimated NF came to 1.3 to 1.7 dB, a mirror-symmetric floorplan was estimated at 0.30 to 0.35 mm2, and the LNA sign-off at 300 to 400 runs of 0.3 to 0.6 s plus 95 s per two-tone transient. The two tones are kept about 10 MHz apart, because at 1 MHz spacing one transient of the review's model took about 16 minutes. These figures come from outside this repository as well, and ``spec:nf``, ``spec:area`` and the CI time of the LNA sign-off will replace them. The noise bench gives 2.29 to 3.45 dB on the schematic (``signoff sim signoff/lna.toml noise --schematic --samples 0``), and the spiral floorplan alone takes 0.615 mm2 inside its ring (``design/lna/size.py --write``, "LNA on the schematic").
 
 One worry did not hold. Magic sees a spiral as plain metal, which would make every spiral cell fail LVS. ``signoff`` compares a cell whose schematic holds an inductor through the kit's KLayout deck instead, and notes this in its report (``signoff help drawn``). In the review, a probe cell made of the kit's own ``inductor3`` PCell and a ptap passed drc, lvs and pex that way. That probe cell is not part of this repository.
 
@@ -181,6 +181,6 @@ After the spiral model landed, a calculation outside this repository found that 
      - There is no headroom at 0.7 V with a 50 um device. For 1.35 mA per side it needs 0.620 V from gate to source at tt and 0.651 V at ss and 85 C. With 54 mV across Rcs the gate sits at 0.674 V and 0.705 V, above the supply at ss and 85 C. The mirror sized at 1.2 V gives about 1.0 mA in all at 0.7 V, and at 0.5 mA per side S21 is 8.3 dB at tt.
      - low (stretch)
      - The 0.7 V mode keeps the bias sized for 1.2 V, and its three stretch rows are printed with their figures, met or not. No bias of its own for 0.7 V is designed.
-     - the three 0.7 V stretch rows of ``signoff run signoff/lna.toml`` on the schematic. The gain is met (worst 10.77 dB at ``slow_hot``), S11 is missed at ``fast_cold`` (-9.98 dB, ``critra:stretch:low_voltage_s11``), and NF is not measured until the noise bench is built (``lna:spec:nf``)
+     - the three 0.7 V stretch rows of ``signoff run signoff/lna.toml`` on the schematic. The gain is met (worst 10.77 dB at ``slow_hot``), S11 is missed at ``fast_cold`` (-9.98 dB, ``critra:stretch:low_voltage_s11``), and NF is met (worst 3.65 dB at ``slow_hot``, ``signoff sim signoff/lna.toml noise --schematic --samples 0``)
 
 The same review found these sound. In the finger-by-finger RF form the replica tracks Cgd, with cn_ratio 1.004 to 1.005 at all four corners, with ``pre_layout`` 1 and 0, at 50 and 89.6 um. A replica at twice its fingers drives the differential K down to -0.54 to -0.71 near 9.45 GHz at 50 um, so that fault stays visible, while the nominal design keeps K at 8.1 or more and mu at 1.02 or more. Sign-off's LVS merges parallel devices, compares the summed W and L and never compares ``rfmode``. At 50 um the review's input match held -15.5 to -17.2 dB over the band on the schematic, and its gate spiral resonated at 9.45 GHz with one end grounded.

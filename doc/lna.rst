@@ -197,7 +197,7 @@ The sweep takes M1 from 40 to 120 um per side. At each width it reads one side's
 
 The refinement tunes the chosen width again at all four corners, with the cell's own reference, the core's wiring extracted at that width and the couplings of the spiral floorplan.
 
-The noise figure is the sizing's own .noise, because the noise bench is not built yet. The deck drives the LNA from a 100 ohm differential source (two 50 ohm resistors) into noiseless 50 ohm loads. ngspice holds the source resistors at the corner's temperature, while NF is defined with the source at 290 K. So the sizing runs .noise with and without the source's noise, scales the source's share of the output noise to 290 K and takes the worst NF over 5.6 to 6.0 GHz. Giving the source resistors their own ``temp=`` does not do this in ngspice 45. In a one-off run that is not kept, a matched 6.02 dB pad at 290 K read 5.73 dB with ``temp=`` and 6.02 dB with the two runs. ``tests/test_size.py::test_noise_figure_of_a_matched_pad`` holds the pad's NF at tt and slow_hot within 0.02 dB of 1 + (L - 1) T / 290 K.
+The sizing judges NF with its own .noise, which drives the LNA as deck A of the noise bench does (see "Noise" below) but at 5 points over the band. The two agree at every corner to the two decimals the tables show. ``tests/test_size.py::test_noise_figure_of_a_matched_pad`` holds the sizing's NF of a matched pad at tt and slow_hot within 0.02 dB of 1 + (L - 1) T / 290 K.
 
 Width sweep
 -----------
@@ -430,33 +430,126 @@ The table is the refined design on the schematic, with the cell's own reference,
      - 5.37
      - 3.45
 
-Gain, S11, S12, S22 and imbalance are from ``signoff sim signoff/lna.toml sp --schematic --samples 0``, supply and power from ``signoff sim signoff/lna.toml op --schematic --samples 0``, and NF from ``design/lna/size.py --write``. The sizing's own runs of the same design print the same S-parameters and supply current to the digits they show. In the 40 fixed-seed Monte Carlo samples of ``signoff run signoff/lna.toml`` at tt, S12 is at worst -38.80 dB (sample 15) and the imbalance 1.95 dB (sample 14).
+Gain, S11, S12, S22 and imbalance are from ``signoff sim signoff/lna.toml sp --schematic --samples 0``, supply and power from ``signoff sim signoff/lna.toml op --schematic --samples 0``, and NF from ``signoff sim signoff/lna.toml noise --schematic --samples 0``. The sizing's own runs of the same design print the same S-parameters and supply current to the digits they show. In the 40 fixed-seed Monte Carlo samples of ``signoff run signoff/lna.toml`` at tt, S12 is at worst -38.80 dB (sample 15) and the imbalance 1.95 dB (sample 14).
 
-.. list-table:: At a 0.7 V supply, stretch (``signoff sim signoff/lna.toml sp --schematic --samples 0``)
+.. list-table:: At a 0.7 V supply, stretch (``signoff sim signoff/lna.toml sp --schematic --samples 0`` and the same for ``noise``)
    :header-rows: 1
 
    * - corner
      - gain (dB)
      - S11 (dB)
+     - NF (dB)
    * - tt
      - 12.58
      - -11.63
+     - 3.04
    * - slow_hot
      - 10.77
      - -11.15
+     - 3.65
    * - fast_cold
      - 14.09
      - -9.98
+     - 2.37
    * - fast_hot
      - 12.91
      - -11.82
+     - 3.56
 
 The 0.7 V runs keep the bias sized for 1.2 V.
+
+Noise
+-----
+
+The noise bench is a command bench of ``signoff/lna.toml`` (``python3 -m critra.noise bench``). At each corner it writes three decks into its run folder, each with the corner's header and the ``lna`` netlist that signoff hands it, and the LNA's two benches also take the core's wiring and the spiral couplings. The LNA instance is ``xdut`` with VDD at ``{vdd}`` and VSS at 0.
+
+.. list-table:: Decks of the noise bench
+   :header-rows: 1
+
+   * - deck
+     - what it runs
+     - prints
+   * - A
+     - .noise of v(outp,outn) from 5.6 to 6.0 GHz in 21 points. A noiseless 1 V drive is split into +0.5 and -0.5 V by two E sources, each feeding inp or inn through 50 ohm, and each output is loaded by 50 ohm with ``noisy=0``. An .op comes first.
+     - ``nf_max_db``, ``nf_max_ghz``, and ``ga_v``, ``sa_v``, ``da_v`` (the gate, source and drain of M1a)
+   * - B
+     - .sp with noise on, the LNA as a two-port between two 100 ohm ports, each through an ideal 1:1 balun
+     - ``nf_sp_max_db``, ``nf_methods_dev_db`` (largest difference from deck A over the band)
+   * - C
+     - .sp with noise on M1 of one side alone, 20 ``rfmode=1`` fingers as in the LNA (w, l and the count from ``[M1]`` of the sizes file), at deck A's gate, source and drain voltages through ideal bias tees, bulk at 0, between 50 ohm ports
+     - ``nfmin_db`` at 5.8 GHz and ``side_ma``, its drain current
+
+NF is defined with the source at 290 K, but ngspice holds every resistor at the corner's temperature. Deck A therefore runs .noise twice, once with the source resistors noisy and once with ``noisy=0`` (``alterparam`` and ``reset`` on one parameter), and takes the source's share of the output noise back to 290 K::
+
+    NF = 10 log10(1 + own / (source * 290 K / T)),  source = total - own
+
+with the spectra squared. A run in which the source adds no noise is refused. A resistor's own ``temp=`` does not do this in ngspice 45, where a matched 6.02 dB pad at 290 K read 5.73 dB with it. The NF and NFmin of .sp are taken with the source at the circuit's temperature, so a matched 6 dB pad reads 6.000 dB at ``.temp 85``. Decks B and C refer each point to 290 K with F = 1 + (F_T - 1) T / 290 K.
+
+In deck B's baluns an E source sets the voltage across the floating pair of pins and an F source returns the pair's current to the port. Two 1 Gohm resistors with ``noisy=0`` give the DC-blocked pins a level. ``tests/test_noise.py`` holds a 6.02 dB pad's S21 through the baluns at 0.5, and its NF by both methods at its loss at 16.85 C and at 1 + 3 T / 290 K at 85 C, within 0.001 dB.
+
+A netlist without ``xdut.ga``, ``xdut.sa`` and ``xdut.da``, such as the tests' pad, prints the figures of decks A and B and then stops with exit 1 and the missing nodes named, so ``nfmin_db`` is never printed in place of a measurement. ``--includes`` with no file leaves out the core's wiring and the couplings, which reach nodes of the LNA alone.
+
+.. list-table:: Noise on the schematic (``signoff sim signoff/lna.toml noise --schematic --samples 0``)
+   :header-rows: 1
+
+   * - corner
+     - NF, .noise (dB)
+     - NF, .sp (dB)
+     - difference (dB)
+     - NFmin of M1 at 5.8 GHz (dB)
+     - M1 current per side (mA)
+   * - tt
+     - 2.8364
+     - 2.8364
+     - 0.0000
+     - 0.3393
+     - 1.8874
+   * - slow_hot
+     - 3.3253
+     - 3.3253
+     - 0.0000
+     - 0.4095
+     - 2.0366
+   * - fast_cold
+     - 2.2909
+     - 2.2909
+     - 0.0000
+     - 0.2826
+     - 1.5632
+   * - fast_hot
+     - 3.4515
+     - 3.4515
+     - 0.0000
+     - 0.4113
+     - 1.9498
+
+The NF is worst at 6.0 GHz at every corner, and it is the sizing's figure to the two decimals shown there. The two methods agree within 0.0001 dB. Note that both run ngspice's noise models of the same devices, so their agreement shows that the bench's source, terminations and temperature handling are right, not that the kit's noise models are. The worst NF lies 2.0 to 3.1 dB above NFmin at 5.8 GHz, and no run here splits that between the gate spirals, Ls, the bias and the output. The plan expected NFmin of about 0.5 dB at 1.45 mA per side, and we read 0.34 dB at the bias's 1.89 mA at tt. No run at 1.45 mA was made, so the difference cannot be put down to the current alone. A run takes about 3 s a corner, and the four corners with the four 0.7 V runs took 21 to 26 s with ``-j 1``.
+
+The RF form's share is shown by ``python3 -m critra.noise study``, which runs decks A and C at tt once as the schematic stands and once with M1 in the plain form. It writes the plain form into ``build/lna/noise_study/plain/lna.spice`` by turning ``rfmode=1`` into ``rfmode=0`` on the 40 XM1a and XM1b lines of ``build/lna/lna.spice``, and the replicas stay in the RF form. The lone device is biased at each form's own operating point.
+
+.. list-table:: M1's form at tt (``python3 -m critra.noise study``)
+   :header-rows: 1
+
+   * - form of M1
+     - NF, worst over the band (dB)
+     - NFmin of M1 at 5.8 GHz (dB)
+   * - RF, one instance per finger
+     - 2.8364
+     - 0.3393
+   * - plain
+     - 2.7835
+     - 0.2169
+
+The RF form's gate resistance and its other RF terms thus cost 0.05 dB of the LNA's NF and 0.12 dB of NFmin at tt.
+
+Every run of the bench writes ``noise.csv`` (frequency, NF by both methods and NFmin over the band) into its run folder. The plot of NF against frequency at the four corners is drawn from those files::
+
+    python3 -m critra.noise plot --output build/lna/noise.png build/signoff/lna.sim.noise/spec/noise/{tt,slow_hot,fast_cold,fast_hot}
 
 What is missing
 ---------------
 
-``signoff run signoff/lna.toml`` meets gain, S11, power and the 0.7 V gain, and S12 at tt, in 40 samples at tt and at every corner, all on the schematic. Every other row is missed or not measured:
+``signoff run signoff/lna.toml`` meets gain, S11, power and the 0.7 V gain, and S12 at tt, in 40 samples at tt and at every corner, all on the schematic. The noise bench meets nf at every corner and the stretch row low_voltage_nf at 0.7 V, also on the schematic (``signoff sim signoff/lna.toml noise --schematic --samples 0``). Every other row is missed or not measured:
 
 .. list-table::
    :header-rows: 1
@@ -473,9 +566,6 @@ What is missing
    * - low_voltage_s11 (stretch)
      - missed, -9.98 dB at fast_cold at 0.7 V
      - The bias was not set for 0.7 V (Design review, finding 19).
-   * - nf, low_voltage_nf (stretch)
-     - not measured
-     - The noise bench is not built. The sizing's .noise gives 2.29 to 3.45 dB at 1.2 V.
    * - k, k_mismatch, mu, k_common
      - not measured
      - The wide bench is not built, so stability is not shown at any corner.

@@ -129,6 +129,9 @@ The LNA's benches are plain ngspice decks that `signoff/lna.toml` lists:
 |---|---|---|
 | op | `design/lna/op.sp` | `power_mw` (supply current times VDD, bias included) and `supply_ma` |
 | sp | `design/lna/sp.sp`, with `python3 -m critra.rf sp` after it | `s11_max_db`, `s12_max_db` and `s22_max_db` (worst over 5.6 to 6.0 GHz), `sdd21_db` at 5.8 GHz and `imbalance_db` |
+| noise | `python3 -m critra.noise bench`, a command bench that writes its own decks | `nf_max_db` (worst over the band, source at 290 K) and `nf_max_ghz` from .noise, `nf_sp_max_db` and `nf_methods_dev_db` from .sp with noise, and `nfmin_db` and `side_ma` of one side's M1 alone |
+
+The noise bench writes `noise.csv` into each run folder, and `python3 -m critra.noise plot --output build/lna/noise.png RUNDIR...` plots NF against frequency from those files ("LNA on the schematic", section "Noise").
 
 The sp bench runs four 50 ohm ports and `critra.rf` converts its S-parameters to mixed mode with scikit-rf. A figure in dB never goes below -100 dB, so a shorted or open output prints a finite number. The sp bench includes the extracted core's wiring (`build/lna/core_wiring.spice`, written by `make lna-views`) and the spiral couplings, which the op bench does not need at DC. Neither include is ever part of the schematic netlist, because the kit's LVS reader rejects coupling lines and the extraction brings its own wiring.
 
