@@ -123,15 +123,18 @@ It starts from the bias. `design/lna/bias_study.py` gives the current per side t
 
 The scripts under `design/lna/` run ngspice through `critra.ngspice`. It reads the locked corners from `signoff/lna.limits.toml`, writes a corner's model sections (typ where the corner names no res or cap section), and runs each deck in its own folder with the kit's `.spiceinit`, `PDK=ihp-sg13g2` and one thread. A run fails on a non-zero exit, on a time-out and on any line that holds the word error, wherever it stands in the line. A printed line `name = value` is a figure, and a name printed twice keeps its last value. A value that is a word (`gain = abc`) is passed over, but one that starts like a number and does not read as a finite number (`gain = 1.5.2`, `gain = nan`) fails the run.
 
-The LNA's benches are plain ngspice decks that `signoff/lna.toml` lists:
+The LNA's benches are ngspice decks, or for noise a command that writes its own decks, and `signoff/lna.toml` lists them:
 
 | bench | deck | prints |
 |---|---|---|
 | op | `design/lna/op.sp` | `power_mw` (supply current times VDD, bias included) and `supply_ma` |
 | sp | `design/lna/sp.sp`, with `python3 -m critra.rf sp` after it | `s11_max_db`, `s12_max_db` and `s22_max_db` (worst over 5.6 to 6.0 GHz), `sdd21_db` at 5.8 GHz and `imbalance_db` |
 | wide | `design/lna/wide.sp`, with `python3 -m critra.rf wide` after it | `k_min` and `mu_min` of the differential mode and `kcc_min` (the lesser of common-mode K and mu), each the least over 0.5 to 20 GHz and over two supply runs, with its frequency and each run's least |
+| noise | `python3 -m critra.noise bench`, a command bench that writes its own decks | `nf_max_db` (worst over the band, source at 290 K) and `nf_max_ghz` from .noise, `nf_sp_max_db` and `nf_methods_dev_db` from .sp with noise, and `nfmin_db` and `side_ma` of one side's M1 alone |
 
 The sp bench runs four 50 ohm ports and `critra.rf` converts its S-parameters to mixed mode with scikit-rf. A figure in dB never goes below -100 dB, so a shorted or open output prints a finite number. The sp bench includes the extracted core's wiring (`build/lna/core_wiring.spice`, written by `make lna-views`) and the spiral couplings, which the op bench does not need at DC. Neither include is ever part of the schematic netlist, because the kit's LVS reader rejects coupling lines and the extraction brings its own wiring.
+
+The noise bench writes `noise.csv` into each run folder, and `python3 -m critra.noise plot --output build/lna/noise.png RUNDIR...` plots NF against frequency from those files ("LNA on the schematic", section "Noise").
 
 The wide bench runs the same four ports from 0.5 to 20 GHz in 25 MHz steps, once with an ideal supply (`wide_ideal.data`) and once with VDD through a 1 nH lead outside the cell (`wide_lead.data`). K is Rollett's and mu is Edwards and Sinsky's, taken on the port-1 side. Both are printed with six decimals, because mu sits only about 1e-4 above 1 at 0.5 GHz, where the ports are nearly lossless behind the DC blocks. Where S12 S21 is exactly zero, a two-port reads +1e6 if both reflections are below 1 and -1e6 otherwise, so a unilateral case never prints an infinite number and never passes while unstable. The post refuses two files that do not cover 0.5 to 20 GHz, step more than 25 MHz or differ in their frequencies, and then prints nothing. It also writes `wide.csv` (frequency, K, mu, Kc and muc of both runs) into the run folder, and all four corners are plotted on one set of axes with
 
