@@ -53,11 +53,17 @@ lna-views: cells
 	$(VENV_PATH) $(PYTHON) design/lna/schematic.py --check --netlist build/lna
 	$(VENV_PATH) $(PYTHON) design/lna/wiring.py
 
-# the LNA's figures at tt on the schematic, with its Touchstone file and plot in build/lna
+# the LNA's figures on the schematic: op and sp at tt with its Touchstone file and plot, and noise and
+# stability at every corner with their plots, all in build/lna
+LNA_CORNERS = tt slow_hot fast_cold fast_hot
 lna: lna-views
-	$(VENV_PATH) signoff sim signoff/lna.toml op --corner tt --schematic
-	$(VENV_PATH) signoff sim signoff/lna.toml sp --corner tt --schematic
+	$(VENV_PATH) signoff sim signoff/lna.toml op --corner tt --schematic --samples 0
+	$(VENV_PATH) signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0
 	$(VENV_PATH) $(PYTHON) -m critra.rf plot --data build/signoff/lna.sim.sp/spec/sp/tt/sp.data -o build/lna
+	$(VENV_PATH) signoff sim signoff/lna.toml noise --schematic --samples 0
+	$(VENV_PATH) $(PYTHON) -m critra.noise plot --output build/lna/noise.png $(addprefix build/signoff/lna.sim.noise/spec/noise/,$(LNA_CORNERS))
+	$(VENV_PATH) signoff sim signoff/lna.toml wide --schematic --samples 0
+	$(VENV_PATH) $(PYTHON) -m critra.rf stability --output build/lna/stability.png $(addprefix build/signoff/lna.sim.wide/spec/wide/,$(LNA_CORNERS))
 
 lna-signoff: lna-views
 	$(VENV_PATH) signoff run signoff/lna.toml

@@ -379,6 +379,21 @@ def plot_stability(folders, path) -> Path:
     return path
 
 
+def stability_rows(folders, frequencies_ghz) -> list[str]:
+    """K, mu, Kc and muc at the asked points of each corner's wide.csv, each the lesser of the two supply runs."""
+    lines = ["corner | GHz | K | mu | Kc | muc"]
+    for folder in folders:
+        table = read_csv(Path(folder) / "wide.csv")
+        gigahertz = table["frequency_hz"] / 1e9
+        for asked in frequencies_ghz:
+            at = int(np.argmin(np.abs(gigahertz - asked)))
+            if abs(gigahertz[at] - asked) * 1e9 > WIDE_STEP / 2:
+                raise RfError(f"{Path(folder) / 'wide.csv'}: no point within {WIDE_STEP / 2e6:g} MHz of {asked:g} GHz")
+            values = [min(table[f"{name}_{run}"][at] for run in WIDE_RUNS) for name in ("k", "mu", "kc", "muc")]
+            lines.append(f"{Path(folder).name} | {gigahertz[at]:.3f} | " + " | ".join(f"{value:.4f}" for value in values))
+    return lines
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m critra.rf", description="S-parameter figures of the LNA's sp and wide benches")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -398,6 +413,8 @@ def main(argv=None) -> int:
     drawing_stability = commands.add_parser("stability", help="plot K and mu of every corner's wide.csv")
     drawing_stability.add_argument("--output", required=True, help="PNG file to write")
     drawing_stability.add_argument("folders", nargs="+", metavar="RUNDIR", help="one wide bench run folder per corner")
+    drawing_stability.add_argument("--table", nargs="+", type=float, metavar="GHZ",
+                                   help="also print K, mu, Kc and muc at these frequencies, the lesser of the two runs")
 
     arguments = parser.parse_args(argv)
     try:
@@ -406,7 +423,10 @@ def main(argv=None) -> int:
         if arguments.command == "wide":
             return run_wide(arguments.folder)
         if arguments.command == "stability":
+            rows = stability_rows(arguments.folders, arguments.table) if arguments.table else []
             print(plot_stability(arguments.folders, arguments.output))
+            if rows:
+                print("\n".join(rows))
             return 0
         return run_plot(arguments.data, arguments.output, arguments.name)
     except RfError as error:

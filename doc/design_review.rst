@@ -3,7 +3,7 @@ Design review
 
 The LNA is a pseudo-differential common-source stage without a cascode, neutralised by cross-coupled replica capacitors and matched with on-chip spirals. Before layout, the review of the plan worked concrete cases that would make a correct-looking design fail on silicon or in sign-off. Each finding below was checked against the kit or the ``signoff`` manual before the plan was changed.
 
-Note that the figures in the findings and cases are estimates from the plan's review, worked on models outside this repository (schematic models of the core with the kit's transistor models and ideal passives). They tell us where to look, and the design is judged only by the runs that replace them. The repository now has the LNA's op and sp benches, run on the schematic ("LNA on the schematic"), and every figure in the last column comes from a run of this repository that the cell names.
+Note that the figures in the findings and cases are estimates from the plan's review, worked on models outside this repository (schematic models of the core with the kit's transistor models and ideal passives). They tell us where to look, and the design is judged only by the runs that replace them. The repository now has the LNA's op, sp, noise and wide benches, run on the schematic ("LNA on the schematic"), and every figure in the last column comes from a run of this repository that the cell names.
 
 The last column names the test or run that shows the finding is handled, or that will show it once it is built, with its key in the sign-off pending list (``signoff/pending``). A row stays "not built yet" until that test exists and passes. The LNA has no layout yet, so a row that is met on the schematic still waits for the extracted netlist (``critra:lna:layout``).
 
@@ -23,7 +23,7 @@ Findings
      - The common mode is unstable. In common mode the replicas add to Cgd (about 67 fF of feedback in all), and the centre-tapped Ls degenerates the common mode only by its leakage inductance L(1 - k). The review's schematic model of the core had a common-mode K of 0.2 to 0.6 and \|Scc11\| of 1.2 to 1.4 near the band at every corner.
      - high
      - Rcs and Rcd (``rppd``) sit in the centre taps of Ls and Ld. They carry no differential current, so they damp the common mode alone. In that model 30 ohm in the Ld tap and 20 ohm in the Ls tap raised the common-mode K to 1.08 for 1.2 dB of differential gain. Both are sized on the schematic before layout, and ``kcc_min`` of the wide bench is a binding row at every corner and in 40 samples.
-     - ``spec:k_common`` (``wide.kcc_min``) at every corner, not built yet because the wide bench is missing (``lna:spec:k_common``). The 40 samples need a row of their own (``critra:review:kcc_samples``)
+     - ``spec:k_common`` (``wide.kcc_min``) at every corner and the project's own 40-sample row ``spec:k_common_mismatch``, both met on the schematic in ``signoff run signoff/lna.toml``: kcc_min is at least 1.00144 at every corner and 1.001824 in the samples, and the common-mode K alone at least 1.876 (5.90 GHz, tt, through the 1 nH lead, in ``wide.csv`` of ``make lna``). ``design/lna/damping_study.py`` reproduces the finding only without the supply bypass, where the lead takes the common-mode K to 0.929 at ``fast_cold`` ("LNA on the schematic", section "Common-mode damping and the supply bypass"). The extracted netlist waits for the layout (``lna:spec:k_common``)
    * - 2
      - The kit's spiral symbols do not fit a subcircuit with our own pin order. They netlist ``X.. p m sub inductor`` and ``X.. LA LC LB sub inductor3`` and append ``m=``. In the review, a ``.subckt inductor3 LA LB LC`` stopped ngspice with "Too many parameters", and with only the pin count corrected the source of M1b landed on the centre tap.
      - high
@@ -82,7 +82,7 @@ One worry did not hold. Magic sees a spiral as plain metal, which would make eve
 Open cases
 ----------
 
-The cases below are estimates made on the plan in the same review. Cases 2, 4 and 5 are built, and their status names the tests. Cases 1 and 3 are listed in ``signoff/pending`` under the key given, and the fix of each is part of the description of the part it concerns.
+The cases below are estimates made on the plan in the same review. All five are built, and their status names the tests and runs.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The cases below are estimates made on the plan in the same review. Cases 2, 4 an
    * - 1
      - K above 1 shows unconditional stability only together with \|delta\| < 1 or mu > 1, and the common mode has a K row alone. For Scc11 = 1.2, Scc22 = 0.9 and Scc12 Scc21 = -0.6, delta is 1.68 and K is 1.31, which passes, while mu is -0.26. Tuning Rcs and Rcd for K alone can end in such a region.
      - The wide bench prints ``kcc_min`` as the lesser of the common-mode K and the common-mode mu at each frequency, against the same locked limit of 1. The example above becomes a test case.
-     - not built yet (``critra:review:cm_mu``)
+     - built: ``kcc_min`` of the wide bench is the lesser of the two at each frequency, and ``tests/test_stability.py::test_review_example_as_common_mode`` holds this example (K 1.310, ``kcc_min`` -0.256). On the schematic ``kcc_min`` is set by the common-mode mu at 0.5 GHz at every corner, 1.00144 at least (``signoff run signoff/lna.toml``), while the common-mode K alone is at least 1.876 (``wide.csv`` of the wide bench's runs in ``make lna``)
    * - 2
      - Mutual inductance is modelled only inside a centre-tapped spiral or a transformer. With gate spirals 241 um across and centres about 270 um apart, a dipole estimate gives about 50 pH between Lg (4.5 turns) and a 3 nH, 3-turn Ld. The mirrored layout turns this into differential feedback, which can move \|S11\| by about 0.07 and add an S12 term near -36 dB.
      - The mutual inductance of every pair of placed spirals is computed from the GDS, non-parallel segments included, and the couplings go into the netlist that the LNA benches simulate.
@@ -103,7 +103,7 @@ The cases below are estimates made on the plan in the same review. Cases 2, 4 an
    * - 3
      - The Ld tap reaches VDD through Rcd, and the benches use an ideal supply. Rcd of 30 ohm gives about 17 mS of common-mode damping at the drain. A 1 nH supply lead, 73 ohm at 5.8 GHz in the common-mode half circuit, brings that to about 6.7 mS, and the common-mode K of 1.08 could fall to about 0.5.
      - A damped on-chip bypass from VDD to VSS is placed beside Rcd, and the wide bench runs with a stated supply-lead inductance as well as with an ideal supply.
-     - the bypass is in the cell (Cbyp of 28.0 pF with 5.0 ohm of Rbyp, "LNA on the schematic"), but the wide bench, and with it the run through a supply lead, is not built yet (``critra:review:vdd_bypass``)
+     - built: the bypass is in the cell (Cbyp of 28.0 pF with 5.0 ohm of Rbyp), and the wide bench runs every corner and sample with an ideal supply and through a 1 nH lead. The lead lowers the least common-mode K by 0.22 to 0.26 (``wide.csv`` of ``make lna``) and leaves every row met. ``design/lna/damping_study.py`` shows that the bypass carries this: without it the lead takes the common-mode K to 0.929 (0.683 with Rcd at 10 ohm), while a 3 nH lead or half of Cbyp changes it by less than 0.01 ("LNA on the schematic", section "Common-mode damping and the supply bypass")
    * - 4
      - Spiral resistance is taken at its 5.8 GHz value (9 to 12 ohm) at every frequency. A gate spiral of about 356 squares of TopMetal2 has 3.9 ohm at DC, so below 2 GHz the simulated loss is about twice the real one, and a K of 1.5 can really be near 0.75. The metal also loses about a quarter of its resistance at -40 C, where ``fast_cold`` has high gain.
      - Spiral resistance becomes an R-L ladder fitted from DC to 20 GHz, with the temperature coefficient of the metal. Its 1 GHz value is tested against a separate calculation near the DC resistance.

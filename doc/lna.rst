@@ -1,7 +1,7 @@
 LNA on the schematic
 ====================
 
-The LNA is a pseudo-differential common-source stage for 5.8 GHz, with one ``sg13_lv_nmos`` per side and no cascode. The Cgd of each side is cancelled by a replica capacitor from its gate to the other side's drain (CNa from ga to db, CNb from gb to da). Each input is matched to 50 ohm by its gate spiral together with the shared degeneration spiral Ls, and the two drains share the centre-tapped tank Ld, with a series capacitor to each output. This page gives the sizes that the sizing chose and the figures of the schematic at the four locked corners. The LNA has no layout yet, so no figure here comes from an extracted netlist.
+The LNA is a pseudo-differential common-source stage for 5.8 GHz, with one ``sg13_lv_nmos`` per side and no cascode. The Cgd of each side is cancelled by a replica capacitor from its gate to the other side's drain (CNa from ga to db, CNb from gb to da). Each input is matched to 50 ohm by its gate spiral together with the shared degeneration spiral Ls, and the two drains share the centre-tapped tank Ld, with a series capacitor to each output. This page gives the sizes that the sizing chose and the figures of the schematic at the four locked corners, noise and stability included. The LNA has no layout yet, so no figure here comes from an extracted netlist.
 
 Circuit
 -------
@@ -85,7 +85,7 @@ The sizes are those of ``design/lna/sizes.toml``. The values are nominal at typi
      - the ``[bias]`` table
      - see "Gate bias of the input pair"
 
-The core cell ``lna_core`` holds M1a, M1b and the replicas in ABBA order with two dummy fingers at each end. The sizing tunes only the three spirals, Cin and Cout. Rcs, Rcd, Cbyp and Rbyp keep their first values from the plan.
+The core cell ``lna_core`` holds M1a, M1b and the replicas in ABBA order with two dummy fingers at each end. The sizing tunes only the three spirals, Cin and Cout. Rcs, Rcd, Cbyp and Rbyp keep their first values from the plan, and the damping study under "Common-mode damping and the supply bypass" shows what each of them does to stability.
 
 All spirals are octagons on TopMetal2 with 3 um space. L, Q and the first self-resonance are given for the drive each spiral sees in the LNA, as ``design/lna/size.py --write`` printed them.
 
@@ -525,6 +525,37 @@ A netlist without ``xdut.ga``, ``xdut.sa`` and ``xdut.da``, such as the tests' p
 
 The NF is worst at 6.0 GHz at every corner, and it is the sizing's figure to the two decimals shown there. The two methods agree within 0.0001 dB. Note that both run ngspice's noise models of the same devices, so their agreement shows that the bench's source, terminations and temperature handling are right, not that the kit's noise models are. The worst NF lies 2.0 to 3.1 dB above NFmin at 5.8 GHz, and no run here splits that between the gate spirals, Ls, the bias and the output. The plan expected NFmin of about 0.5 dB at 1.45 mA per side, and we read 0.34 dB at the bias's 1.89 mA at tt. No run at 1.45 mA was made, so the difference cannot be put down to the current alone. A run takes about 3 s a corner, and the four corners with the four 0.7 V runs took 21 to 26 s with ``-j 1``.
 
+.. list-table:: NF against frequency (``noise.csv`` of each corner's run, ``make lna``)
+   :header-rows: 1
+
+   * - corner
+     - NF at 5.6 GHz (dB)
+     - NF at 5.8 GHz (dB)
+     - NF at 6.0 GHz (dB)
+     - NFmin of M1, 5.6 to 6.0 GHz (dB)
+   * - tt
+     - 2.616
+     - 2.702
+     - 2.836
+     - 0.328 to 0.351
+   * - slow_hot
+     - 3.090
+     - 3.180
+     - 3.325
+     - 0.396 to 0.423
+   * - fast_cold
+     - 2.092
+     - 2.169
+     - 2.291
+     - 0.273 to 0.292
+   * - fast_hot
+     - 3.205
+     - 3.301
+     - 3.451
+     - 0.397 to 0.425
+
+NF rises by 0.15 to 0.25 dB across the band at every corner, and the .sp method agrees with .noise to 2e-6 dB at each of these points. ``make lna`` also plots both methods and NFmin into ``build/lna/noise.png``.
+
 The RF form's share is shown by ``python3 -m critra.noise study``, which runs decks A and C at tt once as the schematic stands and once with M1 in the plain form. It writes the plain form into ``build/lna/noise_study/plain/lna.spice`` by turning ``rfmode=1`` into ``rfmode=0`` on the 40 XM1a and XM1b lines of ``build/lna/lna.spice``, and the replicas stay in the RF form. The lone device is biased at each form's own operating point.
 
 .. list-table:: M1's form at tt (``python3 -m critra.noise study``)
@@ -546,10 +577,338 @@ Every run of the bench writes ``noise.csv`` (frequency, NF by both methods and N
 
     python3 -m critra.noise plot --output build/lna/noise.png build/signoff/lna.sim.noise/spec/noise/{tt,slow_hot,fast_cold,fast_hot}
 
+Stability
+---------
+
+The wide bench (``design/lna/wide.sp``) runs the four 50 ohm ports of the sp bench from 0.5 to 20 GHz in 25 MHz steps, twice. The first run has an ideal supply and the second feeds VDD through a 1 nH lead outside ``lna``. A 1 uohm resistor across the lead gives the first run, and ``alterparam`` lifts it to 1 Tohm for the second, so both runs are one sample with the same mismatch. ``python3 -m critra.rf wide`` converts both four-ports to mixed mode and takes Rollett's K and Edwards and Sinsky's mu of the differential two-port (Sdd), and the same two of the common-mode two-port (Scc). Every figure is the least over the band and over the two runs:
+
+.. list-table:: Figures of the wide bench
+   :header-rows: 1
+
+   * - figure
+     - row
+     - what it is
+   * - ``k_min``
+     - k, k_mismatch
+     - K of Sdd
+   * - ``mu_min``
+     - mu
+     - mu of Sdd
+   * - ``kcc_min``
+     - k_common, k_common_mismatch
+     - the lesser of K and mu of Scc at each frequency
+
+K above 1 alone does not make a two-port unconditionally stable, and the review's example shows why the common mode takes mu as well. With Scc11 = 1.2, Scc22 = 0.9 and Scc12 Scc21 = -0.6, K is 1.31 and mu is -0.26, so ``kcc_min`` is -0.26 and fails its row. ``tests/test_stability.py::test_review_example_as_common_mode`` holds this case. The same file holds K and mu of a matched attenuator, a series resistor and an unmatched L pad against their closed forms, and the least-value picks with the least at either end of the band and in either run. K and mu are clipped to 1e6, and a two-port whose S12 S21 is exactly zero reads 1e6 only if both its reflections are below 1.
+
+The specification has no sample count on k_common, while the plan holds ``kcc_min`` in every Monte Carlo sample. ``signoff/lna.toml`` therefore adds its own row, k_common_mismatch, on 40 fixed-seed samples at tt.
+
+.. list-table:: Stability on the schematic (``signoff run signoff/lna.toml``; the least over 0.5 to 20 GHz and both supply runs)
+   :header-rows: 1
+
+   * - corner
+     - k_min
+     - mu_min
+     - kcc_min
+     - common-mode K alone
+   * - tt
+     - 5.6799 at 7.325 GHz
+     - 1.000099 at 0.5 GHz
+     - 1.001843 at 0.5 GHz
+     - 1.876 at 5.90 GHz, lead
+   * - slow_hot
+     - 6.9390 at 7.300 GHz
+     - 1.000144 at 0.5 GHz
+     - 1.002339 at 0.5 GHz
+     - 1.901 at 5.80 GHz, lead
+   * - fast_cold
+     - 4.5444 at 7.400 GHz
+     - 1.000061 at 0.5 GHz
+     - 1.001442 at 0.5 GHz
+     - 1.966 at 6.00 GHz, lead
+   * - fast_hot
+     - 6.5190 at 7.400 GHz
+     - 1.000097 at 0.5 GHz
+     - 1.001440 at 0.5 GHz
+     - 2.163 at 5.80 GHz, lead
+   * - 40 samples at tt
+     - 5.5594 to 5.7846
+     -
+     - 1.001824 to 1.0019
+     -
+
+The common-mode K alone is the least of ``kc_ideal`` and ``kc_lead`` in each run's ``wide.csv`` (the runs of ``make lna``), and the damping study below reads the same. Every row holds at every corner and in every sample. K is least near 7.35 GHz, between the band and the gate spirals' self-resonance at 8.49 GHz. Both mu figures are least at 0.5 GHz, the lowest frequency of the bench, and only 1e-4 to 2e-3 above 1 there. This is not a loss of stability. Behind the DC blocks (7.0 pF at the inputs and 196 fF at the outputs) the ports are nearly lossless at 0.5 GHz, with \|Sdd22\| at 0.9999, and mu tends to 1 from above as a two-port becomes lossless. Mu is printed with six decimals for that reason. The differential mu climbs slowly from there, to 1.002 to 1.004 at 2 GHz and 1.03 to 1.07 at 4 GHz, peaks at 2.6 to 4.1 in the band, where both ports are matched, and stays at 1.03 or more up to 20 GHz. The common-mode mu rises from 1.005 at 1 GHz to 1.6 and more above 12 GHz. The ideal-supply run gives the least K and mu at every corner, and the lead lowers the common-mode K in the band by 0.22 to 0.26.
+
+.. list-table:: K and mu against frequency, the lesser of the two supply runs (``python3 -m critra.rf stability --table``, from the runs of ``make lna``)
+   :header-rows: 1
+
+   * - corner
+     - GHz
+     - K
+     - mu
+     - common-mode K
+     - common-mode mu
+   * - tt
+     - 0.5
+     - 1269.9
+     - 1.0001
+     - 5.042
+     - 1.0018
+   * - tt
+     - 2
+     - 74.064
+     - 1.0027
+     - 3.329
+     - 1.0242
+   * - tt
+     - 5.8
+     - 7.225
+     - 3.1194
+     - 1.878
+     - 1.0713
+   * - tt
+     - 7.35
+     - 5.680
+     - 1.1600
+     - 2.318
+     - 1.1241
+   * - tt
+     - 10
+     - 12.222
+     - 1.0644
+     - 12.175
+     - 1.4210
+   * - tt
+     - 20
+     - 18.462
+     - 1.0380
+     - 10.010
+     - 1.6820
+   * - slow_hot
+     - 0.5
+     - 1784.7
+     - 1.0001
+     - 4.720
+     - 1.0023
+   * - slow_hot
+     - 2
+     - 94.921
+     - 1.0039
+     - 3.278
+     - 1.0300
+   * - slow_hot
+     - 5.8
+     - 8.698
+     - 2.6661
+     - 1.901
+     - 1.0832
+   * - slow_hot
+     - 7.35
+     - 6.942
+     - 1.1730
+     - 2.389
+     - 1.1452
+   * - slow_hot
+     - 10
+     - 15.003
+     - 1.0748
+     - 12.581
+     - 1.4702
+   * - slow_hot
+     - 20
+     - 21.268
+     - 1.0451
+     - 10.243
+     - 1.6863
+   * - fast_cold
+     - 0.5
+     - 931.1
+     - 1.0001
+     - 5.770
+     - 1.0014
+   * - fast_cold
+     - 2
+     - 59.132
+     - 1.0017
+     - 3.610
+     - 1.0195
+   * - fast_cold
+     - 5.8
+     - 5.905
+     - 2.6100
+     - 1.972
+     - 1.0650
+   * - fast_cold
+     - 7.35
+     - 4.545
+     - 1.1391
+     - 2.379
+     - 1.1100
+   * - fast_cold
+     - 10
+     - 9.718
+     - 1.0516
+     - 12.350
+     - 1.3691
+   * - fast_cold
+     - 20
+     - 15.561
+     - 1.0309
+     - 10.155
+     - 1.6695
+   * - fast_hot
+     - 0.5
+     - 1727.1
+     - 1.0001
+     - 5.702
+     - 1.0014
+   * - fast_hot
+     - 2
+     - 93.442
+     - 1.0025
+     - 3.660
+     - 1.0196
+   * - fast_hot
+     - 5.8
+     - 8.428
+     - 4.0950
+     - 2.163
+     - 1.0733
+   * - fast_hot
+     - 7.35
+     - 6.520
+     - 1.1863
+     - 2.704
+     - 1.1253
+   * - fast_hot
+     - 10
+     - 13.489
+     - 1.0634
+     - 13.958
+     - 1.3801
+   * - fast_hot
+     - 20
+     - 18.938
+     - 1.0353
+     - 10.948
+     - 1.6875
+
+``make lna`` plots K and mu of both modes at the four corners and both supply runs into ``build/lna/stability.png``::
+
+    python3 -m critra.rf stability --output build/lna/stability.png build/signoff/lna.sim.wide/spec/wide/{tt,slow_hot,fast_cold,fast_hot}
+
+Common-mode damping and the supply bypass
+-----------------------------------------
+
+Rcs, Rcd, Cbyp and Rbyp kept the plan's first values through the sizing (20 ohm, 30 ohm, 28 pF and 5 ohm). ``design/lna/damping_study.py`` runs the wide bench itself at the four corners with one of them changed at a time, and reads gain and S11 from the ideal-supply run on the bench's 25 MHz grid. A changed Rcs also moves the reference's copy of the Rcs drop, so the current per side stays as sized.
+
+.. list-table:: Damping study, worst corner of each figure (``PDK=ihp-sg13g2 build/venv/bin/python design/lna/damping_study.py``)
+   :header-rows: 1
+
+   * - variant (Rcs / Rcd / Rbyp in ohm, Cbyp in pF)
+     - k_min
+     - kcc_min
+     - common-mode K alone
+     - gain at slow_hot (dB)
+     - S11 worst (dB)
+   * - as sized (20.0 / 30.0 / 5.0, 28.00)
+     - 4.544
+     - 1.0014 at 0.5 GHz
+     - 1.876 at 5.9 GHz, tt, lead supply
+     - 14.22
+     - -12.62
+   * - Rcd 2 ohm (20.0 / 2.0 / 5.0, 28.00)
+     - 4.453
+     - 1.0002 at 0.5 GHz
+     - 5.144 at 6.925 GHz, fast_cold, ideal supply
+     - 14.42
+     - -12.38
+   * - Rcd 10 ohm (20.0 / 10.0 / 5.0, 28.00)
+     - 4.479
+     - 1.0006 at 0.5 GHz
+     - 3.448 at 6.175 GHz, tt, lead supply
+     - 14.37
+     - -12.45
+   * - Rcd 20 ohm (20.0 / 20.0 / 5.0, 28.00)
+     - 4.512
+     - 1.0011 at 0.5 GHz
+     - 2.405 at 6 GHz, tt, lead supply
+     - 14.29
+     - -12.53
+   * - Rcs 10 ohm (10.0 / 30.0 / 5.0, 28.00)
+     - 4.465
+     - 1.0014 at 0.5 GHz
+     - 1.631 at 5.675 GHz, tt, lead supply
+     - 14.35
+     - -12.62
+   * - Rcs 30 ohm (30.0 / 30.0 / 5.0, 28.00)
+     - 4.604
+     - 1.0015 at 0.5 GHz
+     - 2.096 at 6.05 GHz, tt, lead supply
+     - 14.04
+     - -12.55
+   * - Rcs 40 ohm (40.0 / 30.0 / 5.0, 28.00)
+     - 4.659
+     - 1.0015 at 0.5 GHz
+     - 2.296 at 6.175 GHz, tt, lead supply
+     - 13.86
+     - -12.41
+   * - Rbyp 1 ohm (20.0 / 30.0 / 1.0, 28.00)
+     - 4.544
+     - 1.0014 at 0.5 GHz
+     - 2.065 at 5.95 GHz, tt, lead supply
+     - 14.22
+     - -12.62
+   * - Rbyp 2 ohm (20.0 / 30.0 / 2.0, 28.00)
+     - 4.544
+     - 1.0014 at 0.5 GHz
+     - 2.014 at 5.925 GHz, tt, lead supply
+     - 14.22
+     - -12.62
+   * - Rbyp 10 ohm (20.0 / 30.0 / 10.0, 28.00)
+     - 4.544
+     - 1.0014 at 0.5 GHz
+     - 1.696 at 5.85 GHz, tt, lead supply
+     - 14.22
+     - -12.62
+   * - Rbyp 20 ohm (20.0 / 30.0 / 20.0, 28.00)
+     - 4.544
+     - 1.0014 at 0.5 GHz
+     - 1.468 at 5.825 GHz, tt, lead supply
+     - 14.22
+     - -12.62
+   * - half Cbyp (20.0 / 30.0 / 5.0, 14.00)
+     - 4.544
+     - 1.0014 at 0.5 GHz
+     - 1.877 at 5.875 GHz, tt, lead supply
+     - 14.22
+     - -12.62
+   * - lead 3 nH (20.0 / 30.0 / 5.0, 28.00)
+     - 4.544
+     - 1.0014 at 0.5 GHz
+     - 1.886 at 5.9 GHz, tt, lead supply
+     - 14.22
+     - -12.62
+   * - no bypass (20.0 / 30.0 / 5.0, 0.01)
+     - 4.544
+     - 0.9288 at 6.275 GHz
+     - 0.929 at 6.275 GHz, fast_cold, lead supply
+     - 14.22
+     - -12.62
+   * - no bypass, Rcd 10 ohm (20.0 / 10.0 / 5.0, 0.01)
+     - 4.479
+     - 0.2500 at 4.775 GHz
+     - 0.683 at 6.05 GHz, fast_cold, lead supply
+     - 14.37
+     - -12.45
+
+The common mode is stable with every damping value tried, as long as the bypass is in place. Removing the bypass lets the 1 nH lead take the common mode below 1 (0.929 near 6.3 GHz at fast_cold), which is the failure of the review's finding 1, and a smaller Rcd makes it worse (0.25 at 10 ohm). With the bypass in place Rcd works the other way. It adds to the common-mode load at the drains, and the common-mode K in the band rises from 1.88 at 30 ohm to 5.1 at 2 ohm, with 0.2 dB more gain. Rcs raises the common-mode K by about 0.22 per 10 ohm and costs about 0.16 dB of gain per 10 ohm. Rbyp of 1 to 2 ohm gives the most common-mode K in the band, and above 5 ohm it falls, to 1.47 at 20 ohm. A 3 nH lead or half the bypass capacitance changes nothing that shows.
+
+We keep the values as sized. Every stability row holds with margin at every corner, and the gain and match rows are unchanged. A lower Rcd would buy common-mode margin and up to 0.1 V of drain headroom (3.8 mA through 28 ohm less), but it leaves the common mode to the bypass alone, and it moves the drains' DC level and with it their capacitance, so it needs a new sizing run. It is the first lever for the 0.7 V mode.
+
 What is missing
 ---------------
 
-``signoff run signoff/lna.toml`` meets gain, S11, power and the 0.7 V gain, and S12 at tt, in 40 samples at tt and at every corner, all on the schematic. The noise bench meets nf at every corner and the stretch row low_voltage_nf at 0.7 V, also on the schematic (``signoff sim signoff/lna.toml noise --schematic --samples 0``). Every other row is missed or not measured:
+``signoff run signoff/lna.toml`` meets gain, S11, NF, power, K, mu and the common-mode kcc_min at every corner, S12 at tt, K, kcc_min and S12 in 40 samples at tt, and the stretch rows low_voltage_gain, low_voltage_nf and s12_corners, all on the schematic. Every other row is missed or not measured:
 
 .. list-table::
    :header-rows: 1
@@ -566,9 +925,6 @@ What is missing
    * - low_voltage_s11 (stretch)
      - missed, -9.98 dB at fast_cold at 0.7 V
      - The bias was not set for 0.7 V (Design review, finding 19).
-   * - k, k_mismatch, mu, k_common
-     - not measured
-     - The wide bench is not built, so stability is not shown at any corner.
    * - sp_vs_ac
      - not measured
      - The spac bench is not built.
@@ -589,4 +945,4 @@ The sizing takes about 20 minutes on three cores. Without ``--write`` it prints 
     PDK=ihp-sg13g2 build/venv/bin/python design/lna/size.py --write
     PDK=ihp-sg13g2 build/venv/bin/python design/lna/schematic.py --netlist build/lna
 
-``make lna`` netlists the schematic, extracts the core's wiring, prints the op and sp figures at tt and writes ``build/lna/lna.s4p`` and the plot ``build/lna/lna.png``. ``make lna-signoff`` runs ``signoff run signoff/lna.toml``. The figures at every corner come from ``signoff sim signoff/lna.toml sp --schematic --samples 0`` and the same for ``op``, after ``make lna-views``.
+``make lna`` netlists the schematic, extracts the core's wiring, prints the op and sp figures at tt and writes ``build/lna/lna.s4p`` and the plot ``build/lna/lna.png``. It then runs the noise and wide benches at every corner and plots them into ``build/lna/noise.png`` and ``build/lna/stability.png``, in about 30 s on eight cores. ``make lna-signoff`` runs ``signoff run signoff/lna.toml``. The figures at every corner come from ``signoff sim signoff/lna.toml sp --schematic --samples 0`` and the same for ``op``, after ``make lna-views``.

@@ -459,3 +459,35 @@ def test_stability_plot_refuses(tmp_path, capsys):
         printed_out = capsys.readouterr()
         assert printed_out.out == "" and message in printed_out.err
         assert not output.exists()
+
+
+def test_stability_table(tmp_path, capsys):
+    # a matched attenuator of voltage loss L has K = (L^2 + L^-2) / 2 and mu = L^2; the table takes the lesser
+    # run, the lead at tt and the ideal supply at fast_cold
+    count = len(GRID)
+    weaker = four_port(attenuator(1.5, count), attenuator(2, count))
+    folders = []
+    for corner, ideal, lead in (("tt", benign(), weaker), ("fast_cold", weaker, benign())):
+        folder = tmp_path / corner
+        folder.mkdir()
+        write_runs(folder, ideal, lead)
+        assert run_wide(folder, capsys)[0] == 0
+        folders.append(str(folder))
+
+    output = tmp_path / "stability.png"
+    assert rf.main(["stability", "--output", str(output), *folders, "--table", "0.5", "5.8"]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    weak_k = (1.5 ** 2 + 1.5 ** -2) / 2
+    assert lines[2:] == [f"tt | 0.500 | {weak_k:.4f} | 2.2500 | 2.1250 | 4.0000",
+                         f"tt | 5.800 | {weak_k:.4f} | 2.2500 | 2.1250 | 4.0000",
+                         f"fast_cold | 0.500 | {weak_k:.4f} | 2.2500 | 2.1250 | 4.0000",
+                         f"fast_cold | 5.800 | {weak_k:.4f} | 2.2500 | 2.1250 | 4.0000"]
+
+
+def test_stability_table_off_the_grid(tmp_path, capsys):
+    write_runs(tmp_path, benign(), benign())
+    assert run_wide(tmp_path, capsys)[0] == 0
+    # 12.5 MHz from the nearest point is the most taken; 20.02 GHz lies 20 MHz past the last
+    with pytest.raises(RfError, match="no point within 12.5 MHz of 20.02 GHz"):
+        rf.stability_rows([tmp_path], [20.02])
+    assert rf.stability_rows([tmp_path], [20.01])[1].startswith(f"{tmp_path.name} | 20.000 |")

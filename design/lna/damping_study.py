@@ -29,6 +29,7 @@ VARIANTS = {
     "Rcs 10 ohm": {"rcs": 10.0},
     "Rcs 30 ohm": {"rcs": 30.0},
     "Rcs 40 ohm": {"rcs": 40.0},
+    "Rbyp 1 ohm": {"rbyp": 1.0},
     "Rbyp 2 ohm": {"rbyp": 2.0},
     "Rbyp 10 ohm": {"rbyp": 10.0},
     "Rbyp 20 ohm": {"rbyp": 20.0},
