@@ -267,9 +267,9 @@ wrdata sp_noise.data NF S_2_1
 """
 
 
-def side_deck(header: Path, device: sizes.Mosfet, bias: dict[str, float], rfmode: int) -> str:
+def side_deck(header: Path, device: sizes.Mosfet, bias: dict[str, float], rfmode: int, pre_layout: int = 0) -> str:
     fingers = "\n".join(
-        f"XM1[{index}] d g s 0 {device.device} w={device.w:g}u l={device.l:g}u ng=1 m=1 rfmode={rfmode} pre_layout=0"
+        f"XM1[{index}] d g s 0 {device.device} w={device.w:g}u l={device.l:g}u ng=1 m=1 rfmode={rfmode} pre_layout={pre_layout}"
         for index in range(device.nf - 1, -1, -1))
     return f"""lna noise bench, NFmin of one side's M1 at the LNA's operating point
 .include {header}
@@ -343,10 +343,10 @@ def side_bias(operating_point: dict[str, float]) -> dict[str, float]:
 
 
 def run_side(folder: Path, header: Path, bias: dict[str, float], device: sizes.Mosfet, kelvin: float,
-             rfmode: int = 1) -> tuple[np.ndarray, float]:
+             rfmode: int = 1, pre_layout: int = 0) -> tuple[np.ndarray, float]:
     """NFmin over the band (dB, at 290 K) and the drain current (mA) of one side's M1."""
     name = f"side_rf{rfmode}"
-    simulate(folder, side_deck(header, device, bias, rfmode), f"{name}.sp", ("side_op.txt", "side.data"))
+    simulate(folder, side_deck(header, device, bias, rfmode, pre_layout), f"{name}.sp", ("side_op.txt", "side.data"))
     _, (nfmin,) = read_wrdata(folder / "side.data", 1, True)
     nfmin = nfmin.real
     current = read_print(folder / "side_op.txt").get("vdrain#branch")

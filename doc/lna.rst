@@ -523,7 +523,7 @@ A netlist without ``xdut.ga``, ``xdut.sa`` and ``xdut.da``, such as the tests' p
      - 0.4113
      - 1.9498
 
-The NF is worst at 6.0 GHz at every corner, and it is the sizing's figure to the two decimals shown there. The two methods agree within 0.0001 dB. Note that both run ngspice's noise models of the same devices, so their agreement shows that the bench's source, terminations and temperature handling are right, not that the kit's noise models are. The worst NF lies 2.0 to 3.1 dB above NFmin at 5.8 GHz, and no run here splits that between the gate spirals, Ls, the bias and the output. The plan expected NFmin of about 0.5 dB at 1.45 mA per side, and we read 0.34 dB at the bias's 1.89 mA at tt. No run at 1.45 mA was made, so the difference cannot be put down to the current alone. A run takes about 3 s a corner, and the four corners with the four 0.7 V runs took 21 to 26 s with ``-j 1``.
+The NF is worst at 6.0 GHz at every corner, and it is the sizing's figure to the two decimals shown there. The two methods agree within 0.0001 dB. Note that both run ngspice's noise models of the same devices, so their agreement shows that the bench's source, terminations and temperature handling are right, not that the kit's noise models are. The worst NF lies 2.0 to 3.1 dB above NFmin at 5.8 GHz, and no run here splits that between the gate spirals, Ls, the bias and the output. The plan expected NFmin of about 0.5 dB at 1.45 mA per side, and we read 0.34 dB at the bias's 1.89 mA at tt. ``design/lna/nfmin_study.py`` runs deck C at tt at a set drain current, with the source and drain at the LNA's tt voltages and the gate found by bisection. The gap is the kit's ``pre_layout`` switch, not the current. At 1.45 mA the RF form reads 0.367 dB with ``pre_layout=0``, as in the LNA, and 0.521 dB with ``pre_layout=1``, and the plain form 0.236 and 0.314 dB. The plan's figures of 0.5 and 0.3 dB match the second pair, which carries the extra gate capacitance of an unextracted schematic. At 1.89 mA the study gives 0.339 dB, the bench's figure. A run takes about 3 s a corner, and the four corners with the four 0.7 V runs took 21 to 26 s with ``-j 1``.
 
 .. list-table:: NF against frequency (``noise.csv`` of each corner's run, ``make lna``)
    :header-rows: 1
