@@ -151,7 +151,7 @@ python3 -m critra.rf stability --output build/lna/stability.png build/signoff/ln
 | `critra/` | the package: primitives, bulk ties and rings, spirals and their models, read-back, own checks, the own extraction of spiral cells, the hand estimates of cn_ratio and W_opt, the LNA's gate bias, the ngspice runner of the design scripts, and the command line |
 | `cells/` | one parameter file for each signed-off primitive instance |
 | `models/` | `inductors.lib`, the spiral subcircuits for ngspice, written by `python -m critra.spiralmodel`, and `spirals.toml`, the spirals it holds besides the cells |
-| `design/lna/` | the LNA sizes (`sizes.toml`) and their generator `size.py`, the bias study `bias_study.py`, the floorplan (`floorplan.toml`) and the couplings include (`couplings.spice`) that the sizing writes, the schematic `lna.sch` and its writer `schematic.py`, the benches `op.sp`, `sp.sp` and `wide.sp`, the damping study `damping_study.py` (stability against Rcs, Rcd and the supply bypass), the core testbench `core.sp`, the replica study `cn_study.py`, the gate impedance of M1 in the kit's three transistor forms (`forms.py`) and `wiring.py`, which writes the extracted core's wiring as an include for the schematic's benches ("Transistor forms and the core's wiring", in `doc/`) |
+| `design/lna/` | the LNA sizes (`sizes.toml`) and their generator `size.py`, the bias study `bias_study.py`, the floorplan (`floorplan.toml`) and the couplings include (`couplings.spice`) that the sizing writes, the schematic `lna.sch` and its writer `schematic.py`, the benches `op.sp`, `sp.sp` and `wide.sp`, the damping study `damping_study.py` (stability against Rcs, Rcd and the supply bypass), the NFmin study `nfmin_study.py` (one side's M1 alone at a set current in the kit's forms), the core testbench `core.sp`, the replica study `cn_study.py`, the gate impedance of M1 in the kit's three transistor forms (`forms.py`) and `wiring.py`, which writes the extracted core's wiring as an include for the schematic's benches ("Transistor forms and the core's wiring", in `doc/`) |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest modules, one for each primitive |
 | `tests/cases/` | test inputs written by the project |
