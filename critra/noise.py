@@ -189,15 +189,20 @@ def includes(paths) -> str:
     return "\n".join(f".include {path}" for path in paths)
 
 
-def noise_deck(header: Path, netlist: Path, extra: list[Path]) -> str:
-    return f"""lna noise bench, .noise from a 100 ohm differential source
-.include {header}
+def dut(header: Path, netlist: Path, extra: list[Path]) -> str:
+    """The corner, the cell and the bench includes, and the LNA on its supply."""
+    return f""".include {header}
 .include {netlist}
 {includes(extra)}
 
 Xdut inp inn outp outn VDD VSS lna
 Vdd VDD 0 dc {{vdd}}
-Vss VSS 0 0
+Vss VSS 0 0"""
+
+
+def noise_deck(header: Path, netlist: Path, extra: list[Path]) -> str:
+    return f"""lna noise bench, .noise from a 100 ohm differential source
+{dut(header, netlist, extra)}
 
 * the drive is noiseless and only the two 50 ohm legs are noisy, switched by source_noisy
 .param source_noisy=1
@@ -244,13 +249,7 @@ Rref{port}n {negative} 0 1g noisy=0"""
 
 def sp_deck(header: Path, netlist: Path, extra: list[Path]) -> str:
     return f"""lna noise bench, .sp noise between two 100 ohm ports
-.include {header}
-.include {netlist}
-{includes(extra)}
-
-Xdut inp inn outp outn VDD VSS lna
-Vdd VDD 0 dc {{vdd}}
-Vss VSS 0 0
+{dut(header, netlist, extra)}
 
 * ideal 1:1 baluns. E sets the floating pair's voltage, F returns its current to the port, and the
 * two 1 Gohm resistors only give the DC-blocked pins a level.

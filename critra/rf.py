@@ -294,6 +294,19 @@ def write_touchstone(network: skrf.Network, path) -> Path:
     return path
 
 
+def save(figure, path: Path) -> Path:
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    try:
+        figure.savefig(path)
+    except OSError as error:
+        raise RfError(f"{path}: cannot be written ({error})") from None
+    finally:
+        plt.close(figure)
+    return path
+
+
 def plot(network: skrf.Network, path) -> Path:
     import matplotlib
 
@@ -320,14 +333,7 @@ def plot(network: skrf.Network, path) -> Path:
     gain.legend()
     gain.set_title(f"{network.name}: |Sdd21| and |Sdd12|")
 
-    figure.tight_layout()
-    try:
-        figure.savefig(path)
-    except OSError as error:
-        raise RfError(f"{path}: cannot be written ({error})") from None
-    finally:
-        plt.close(figure)
-    return path
+    return save(figure, path)
 
 
 def plot_stability(folders, path) -> Path:
@@ -369,14 +375,7 @@ def plot_stability(folders, path) -> Path:
         axis.set_xlabel("frequency (GHz)")
     axes[0][0].legend(fontsize="small")
 
-    figure.tight_layout()
-    try:
-        figure.savefig(path)
-    except OSError as error:
-        raise RfError(f"{path}: cannot be written ({error})") from None
-    finally:
-        plt.close(figure)
-    return path
+    return save(figure, path)
 
 
 def stability_rows(folders, frequencies_ghz) -> list[str]:

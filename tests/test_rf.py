@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +7,9 @@ import skrf
 
 from critra import rf
 from critra.rf import RfError
+from rf_command import run_command
 from spice import run
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 GHZ = 1e9
@@ -347,17 +344,6 @@ def test_command_refuses_short_band(tmp_path, capsys):
 
 
 # the command as signoff runs it
-
-
-def run_command(*arguments, folder=None):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(
-        [sys.executable, "-m", "critra.rf", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
-    )
 
 
 def test_command_prints_five_figures(tmp_path):

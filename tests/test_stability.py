@@ -1,16 +1,11 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from critra import rf
 from critra.rf import RfError
-
-ROOT = Path(__file__).resolve().parent.parent
+from rf_command import run_command
 
 GHZ = 1e9
 GRID = np.linspace(0.5 * GHZ, 20 * GHZ, 781)  # the wide bench's 25 MHz grid
@@ -382,17 +377,6 @@ def test_step_just_inside(tmp_path, capsys):
 
 
 # the command as signoff runs it
-
-
-def run_command(*arguments, folder=None):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(
-        [sys.executable, "-m", "critra.rf", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
-    )
 
 
 def test_command_reads_signoff_dir(tmp_path):
