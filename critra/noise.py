@@ -357,11 +357,6 @@ def run_side(folder: Path, header: Path, bias: dict[str, float], device: sizes.M
 def device_of(path: Path = SIZES) -> sizes.Mosfet:
     """M1's finger width, length and finger count from the sizes file."""
     try:
-        entry = sizes.load(path).get("M1")
-        count = entry.get("nf") if isinstance(entry, dict) else None
-        # sizes.device truncates a fractional count
-        if count is not None and (not isinstance(count, int) or isinstance(count, bool)):
-            raise NoiseError(f"{path}: [M1] nf {count!r} is not a whole number of fingers")
         return sizes.device("M1", path)
     except ParameterError as error:
         raise NoiseError(str(error)) from None

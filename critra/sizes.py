@@ -27,4 +27,7 @@ def device(name: str, path: str | Path | None = None) -> Mosfet:
     if not isinstance(entry, dict) or not {"w", "l", "nf"} <= entry.keys():
         known = ", ".join(key for key, value in sizes.items() if isinstance(value, dict) and "nf" in value)
         raise ParameterError(f"like {name}: no transistor of that name in the sizes file (it has {known or 'none'})")
-    return Mosfet(device=entry.get("device", "sg13_lv_nmos"), w=float(entry["w"]), l=float(entry["l"]), nf=int(entry["nf"]))
+    count = entry["nf"]
+    if isinstance(count, bool) or not isinstance(count, int):
+        raise ParameterError(f"sizes file {path or DEFAULT}: [{name}] nf {count!r} is not a whole number of fingers")
+    return Mosfet(device=entry.get("device", "sg13_lv_nmos"), w=float(entry["w"]), l=float(entry["l"]), nf=count)
