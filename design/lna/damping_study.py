@@ -95,13 +95,12 @@ def run(name: str, design: lna.Design, lead: str, corner: dict, runs: Path) -> d
     at = int(kc[worst].argmin())
 
     # gain and match from the ideal-supply run, on the wide bench's 25 MHz grid
-    ideal = networks["ideal"]
-    mixed = rf.mixed_mode(ideal).s
-    centre = int(abs(ideal.f - rf.CENTRE).argmin())
-    band = (ideal.f >= rf.BAND[0] - rf.FREQUENCY_TOLERANCE) & (ideal.f <= rf.BAND[1] + rf.FREQUENCY_TOLERANCE)
+    try:
+        match = rf.figures(networks["ideal"])
+    except rf.RfError as error:
+        raise StudyError(f"{name}, {corner['name']}: {error}") from None
     return {**values, "kc_min": float(kc[worst][at]), "kc_min_ghz": float(table["frequency_hz"][at] / 1e9),
-            "kc_min_run": worst, "gain": float(rf.db(mixed[centre, 1, 0])),
-            "s11": float(rf.db(mixed[band, 0, 0]).max())}
+            "kc_min_run": worst, "gain": match["sdd21_db"], "s11": match["s11_max_db"]}
 
 
 def study(names: list[str], runs: Path, workers: int) -> dict[str, dict[str, dict]]:

@@ -14,9 +14,6 @@ from critra import ngspice, noise  # noqa: E402
 
 RUNS = ROOT / "build" / "nfmin_study"
 
-# source and drain at the LNA's tt operating point (the noise bench's sa_v and da_v)
-SOURCE = 0.0771
-DRAIN = 1.0822
 FORMS = ((1, 0), (0, 0), (1, 1), (0, 1))  # (rfmode, pre_layout)
 
 
@@ -44,13 +41,18 @@ def nfmin(current_ma: float, rfmode: int, pre_layout: int, folder: Path) -> tupl
         raise StudyError(f"the first locked corner is {corner['name']}, not tt")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(ngspice.header(corner) + "\n")
+    header.write_text(f"{ngspice.header(corner)}\n.include {noise.INDUCTORS}\n")
     kelvin = corner["temp"] + noise.ZERO_CELSIUS
     device = noise.device_of()
 
+    # source and drain where the LNA's own .op puts them at tt, from the noise bench's deck A
+    schematic = noise.existing(noise.SCHEMATIC, "make lna-views writes it")
+    includes = [noise.existing(path, "bench include") for path in noise.BENCH_INCLUDES]
+    lna_bias = noise.side_bias(noise.run_noise(folder, header, schematic, includes, kelvin).operating_point)
+
     def run(gate: float) -> tuple[np.ndarray, float]:
-        return noise.run_side(folder, header, {"gate": gate, "source": SOURCE, "drain": DRAIN}, device, kelvin,
-                              rfmode, pre_layout)
+        bias = {"gate": gate, "source": lna_bias["source"], "drain": lna_bias["drain"]}
+        return noise.run_side(folder, header, bias, device, kelvin, rfmode, pre_layout)
 
     gate = gate_for(current_ma, lambda value: run(value)[1])
     figure, current = run(gate)
