@@ -1,9 +1,9 @@
 Gate bias of the input pair
 ===========================
 
-M1a and M1b take their gate voltage from one diode-connected mirror device, drawn like a single finger of M1, through the rppd feed resistors XRfa and XRfb. The mirror device has its own rppd source resistor, sized to the mirror ratio times the resistance each side of M1 sees below its source (its half of the degeneration spiral and twice Rcs, because Rcs carries both sides). Its current comes from a reference whose spread over the locked corners is small, so the gm of M1 at slow_hot stays close to its value at fast_hot, where the power limit binds.
+M1a and M1b take their gate voltage from one diode-connected mirror device, drawn like a single finger of M1, through the rppd feed resistors XRfa and XRfb. The mirror device has its own rppd source resistor, sized to the mirror ratio times the resistance each side of M1 sees below its source (its half of the degeneration spiral and twice Rcs, because Rcs carries both sides). Its current comes from a reference whose spread over the locked corners is small, so the gm of M1 at slow_hot stays close to its value at fast_hot, where the power limit binds among the locked corners.
 
-We started from the constant-gm reference of the plan and dropped it. Its current follows 1/R, and the resistor corners are tied to the transistor corners the wrong way round (wcs with ss at slow_hot, bcs with ff at fast_hot), so fast_hot carries about 1.5 times the current of slow_hot. The reference we use instead holds the gate-source voltage of one n device across an rppd resistor. A slow corner raises the threshold about as much as wcs raises the sheet resistance, so the current at slow_hot and fast_hot is nearly the same (16.4 and 16.3 uA).
+We started from the constant-gm reference of the plan and dropped it. Its current follows 1/R, and the resistor corners are tied to the transistor corners the wrong way round (wcs with ss at slow_hot, bcs with ff at fast_hot), so fast_hot carries about 1.5 times the current of slow_hot. The reference we use instead holds the gate-source voltage of one n device across an rppd resistor. A slow corner raises the threshold about as much as wcs raises the sheet resistance, so the current at slow_hot and fast_hot is nearly the same (16.4 and 16.3 uA). Where transistors and passives move apart, as with ss transistors and bcs passives, the two add, and the schematic misses the power limit there.
 
 Two effects are left. M1 runs at about 1 V drain-source voltage against 0.6 V on the mirror device, and at 0.13 um its channel-length modulation lets it draw more than its ratio, more at 1.32 V and on fast corners. The trim device XMbt (an n device from vbias to VSS with its gate on VDD) takes a share of the mirror device's current that grows with supply and on fast corners, and so cancels most of it. It takes 19.5 uA at slow_hot and 57.6 uA at fast_cold, which is also why fast_cold carries the least current. At -40 C M1 has more gm per mA, so its gm is still on par with the other corners.
 

@@ -63,7 +63,7 @@ Findings
      - Power exceeds 6 mW at a corner that was not in the set. In the review's bias models, with 3.3 mA at tt, a resistor-fed mirror drew 4.84 mA (6.38 mW) and a constant-gm reference 4.62 mA (6.09 mW) at ff, bcs, 1.32 V and 85 C. The only high-supply corner was cold, while the current rises most when hot.
      - high
      - A fourth locked corner, ``fast_hot`` (ff, bcs, 1.32 V, 85 C), sets the power budget. The plan takes about 3.1 mA at tt with a resistor-fed mirror, which allows at most 4.55 mA at ``fast_hot``. A reference whose current does not climb with temperature and supply would allow more at tt.
-     - ``spec:power`` in ``signoff run signoff/lna.toml``, met on the schematic at every corner. The op bench reads 5.37 mW (4.07 mA) at ``fast_hot``, the worst corner. The extracted netlist waits for the layout (``lna:spec:power``)
+     - ``spec:power`` in ``signoff run signoff/lna.toml``, met on the schematic at the four locked corners. The op bench reads 5.37 mW (4.07 mA) at ``fast_hot``, the worst of them. Where ss transistors meet bcs passives the schematic misses the limit (``critra:crossings``). The extracted netlist waits for the layout (``lna:spec:power``)
    * - 10
      - Spiral capacitance kept inside the pi model makes the own extraction fail the ``signoff`` rule that it holds at least half of Magic's wiring capacitance. In the review, Magic counted 242 fF for one 6 nH gate spiral, and the four spirals were estimated at 0.9 to 1.2 pF. A plate-only estimate reached 21 % of Magic's figure.
      - high

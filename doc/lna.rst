@@ -186,7 +186,7 @@ The gates are biased by the threshold-referenced reference of "Gate bias of the 
      - 4.088
      - 5.397
 
-The power limit of 6 mW binds at fast_hot, where 1.32 V allows 4.545 mA. We keep 10 % of that for Monte Carlo and extraction, which leaves 4.091 mA. The reference draws 4.088 mA there, and that sets 3.949 mA at tt, reference branch included. The sizing stops with an error if the bias draws more than the margin allows at fast_hot. The whole cell draws within 1 % of the study's supply current at every corner (see the figures below), and 5.37 mW at fast_hot, 10.5 % under the limit.
+Among the locked corners the power limit of 6 mW binds at fast_hot, where 1.32 V allows 4.545 mA. We keep 10 % of that for Monte Carlo and extraction, which leaves 4.091 mA. The reference draws 4.088 mA there, and that sets 3.949 mA at tt, reference branch included. The sizing stops with an error if the bias draws more than the margin allows at fast_hot. The whole cell draws within 1 % of the study's supply current at every corner (see the figures below), and 5.37 mW at fast_hot, 10.5 % under the limit. At ss transistors with bcs passives the schematic misses the limit.
 
 Sizing
 ------
@@ -908,7 +908,7 @@ We keep the values as sized. Every stability row holds with margin at every corn
 What is missing
 ---------------
 
-``signoff run signoff/lna.toml`` meets gain, S11, NF, power, K, mu and the common-mode kcc_min at every corner, S12 at tt, K, kcc_min and S12 in 40 samples at tt, and the stretch rows low_voltage_gain, low_voltage_nf and s12_corners, all on the schematic. Every other row is missed or not measured:
+``signoff run signoff/lna.toml`` meets gain, S11, NF, K, mu and the common-mode kcc_min at every corner, power at the four locked corners, S12 at tt, K, kcc_min and S12 in 40 samples at tt, and the stretch rows low_voltage_gain, low_voltage_nf and s12_corners, all on the schematic. Every other row is missed or not measured:
 
 .. list-table::
    :header-rows: 1
@@ -925,6 +925,9 @@ What is missing
    * - low_voltage_s11 (stretch)
      - missed, -9.98 dB at fast_cold at 0.7 V
      - The bias was not set for 0.7 V (Design review, finding 19).
+   * - power at the crossings
+     - missed where ss transistors meet bcs passives
+     - The reference's current is an n threshold across an rppd, which both raise, and the locked corners pair ss with wcs.
    * - sp_vs_ac
      - not measured
      - The spac bench is not built.
